@@ -1,0 +1,76 @@
+# snowfield-guard: every view of the library, built from source into build/.
+#   make          GDS, LEF, extracted netlists, Liberty, Verilog and the parameter-limit variants
+#   make test     pytest, signoff on the parameter-limit variants, then signoff run signoff/sfg.toml
+#   make views    copies the built LEF, Liberty and Verilog into lef/, lib/ and cells/ for commit
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+PYTHON := .venv/bin/python
+VENV := .venv/ready
+SFG_SOURCES := $(wildcard sfg/*.py sfg/cells/*.py)
+CHAR_SOURCES := $(wildcard char/*.py)
+SCHEMATICS := $(wildcard cells/*.spice)
+CONFIG := signoff/sfg.toml
+ENDS := low high
+
+.PHONY: all gds lef extract lib verilog variants views test pytest signoff signoff-variants clean
+
+all: gds lef extract lib verilog variants
+
+$(VENV): requirements.txt
+	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT must name the folder that holds ihp-sg13g2"; exit 1; }
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+gds: build/gds/.done
+build/gds/.done: $(VENV) $(SFG_SOURCES)
+	$(PYTHON) -m sfg.build build/gds
+	touch $@
+
+lef: build/lef/.done
+build/lef/.done: build/gds/.done
+	$(PYTHON) -m sfg.lef build/gds build/lef
+	touch $@
+
+extract: build/extracted/.done
+build/extracted/.done: build/gds/.done $(SCHEMATICS) $(CONFIG)
+	signoff extract $(CONFIG)
+	touch $@
+
+lib: build/lib/.done
+build/lib/.done: build/extracted/.done build/lef/.done $(CHAR_SOURCES)
+	$(PYTHON) -m char.run --out build/lib
+	touch $@
+
+verilog: build/verilog/.done
+build/verilog/.done: build/lib/.done
+	$(PYTHON) -m char.verilog build/lib/sfg_typ_1p20V_25C.lib build/verilog
+	touch $@
+
+variants: build/variants/.done
+build/variants/.done: build/gds/.done $(SCHEMATICS)
+	$(PYTHON) -m sfg.variants build/variants
+	touch $@
+
+views: all
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v cells/
+
+test: all pytest signoff-variants signoff
+
+pytest: $(VENV)
+	$(PYTHON) -m pytest -q tests
+
+signoff-variants: build/variants/.done
+	for end in $(ENDS); do \
+	  signoff run $(CONFIG) -D gds=build/variants/$$end/gds -D lefdir=build/variants/$$end/lef \
+	    -D schematics=build/variants/$$end/schematic --only drc,abutment,lvs,lef; \
+	done
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

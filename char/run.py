@@ -1,0 +1,131 @@
+"""Characterises the cells at each corner and writes their Liberty files.
+
+    python -m char.run --corner tt --out build/lib
+
+Every timing task (one output edge of one cell) and every leakage task is one ngspice session in its own folder
+under build/char/CORNER/CELL/, and as many sessions run side by side as the machine has cores.
+"""
+
+import argparse
+import concurrent.futures
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+from . import cells, corners, liberty, measure, spice
+from .errors import CharError
+
+EDGES = {0: "fall", 1: "rise"}
+
+
+def most_workers(asked, cores, tasks):
+    """How many sessions run at once: never more than asked, than the cores, or than the tasks."""
+    if asked < 1:
+        raise CharError(f"--jobs {asked}: at least one session must run")
+    if asked > cores:
+        raise CharError(f"--jobs {asked} is more than the {cores} cores of this machine")
+    return min(asked, cores, tasks)
+
+
+def tasks(chosen_corners, chosen_cells):
+    """[(corner, cell, kind)], kind being rise, fall or leakage."""
+    found = []
+    for corner in chosen_corners:
+        for cell in chosen_cells:
+            kinds = [EDGES[edge] for edge in (1, 0) if any(arc.output_edge == edge for arc in cells.arcs(cell))]
+            found += [(corner, cell, kind) for kind in kinds + ["leakage"]]
+    return found
+
+
+def perform(task, netlists, work, kit):
+    corner, cell, kind = task
+    folder = Path(work) / corner.name / cell.name / kind
+    netlist = Path(netlists) / f"{cell.name}.spice"
+    if kind == "leakage":
+        return measure.leakage(cell, corner, netlist, folder, kit)
+    return measure.timing(cell, corner, netlist, folder, {"rise": 1, "fall": 0}[kind], kit)
+
+
+def assemble(corner, cell, done, lef):
+    """The Figures of one cell at one corner, from its finished tasks."""
+    area = cells.lef_area(Path(lef) / f"{cell.name}.lef", cell.name)
+    figures = liberty.Figures(cell, area, done[corner.name, cell.name, "leakage"])
+    if cell.logic:
+        timing = {}
+        for kind in ("rise", "fall"):
+            timing |= done.get((corner.name, cell.name, kind), {})
+        figures.tables, figures.capacitance = measure.tables(cell, timing)
+    return figures
+
+
+def shown(folder):
+    """A folder as the project sees it: relative to the root where it lies inside, else by its name."""
+    folder = Path(folder).resolve()
+    return str(folder.relative_to(spice.ROOT)) if folder.is_relative_to(spice.ROOT) else folder.name
+
+
+def record(path, every):
+    """The figures in JSON, for reading and comparing by hand."""
+    rows = {}
+    for figures in every:
+        rows[figures.cell.name] = {
+            "area_um2": figures.area,
+            "leakage_w": dict(figures.leakage),
+            "capacitance_f": figures.capacitance,
+            "tables": {f"{pin}->{output}": {name: values.tolist() for name, values in found.items()}
+                       for (pin, output), found in figures.tables.items()},
+        }
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(rows, indent=1) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m char.run", description="Characterise the cells and write Liberty.")
+    parser.add_argument("--corner", action="append", choices=sorted(corners.CORNERS), help="a corner (repeat it; default: every corner)")
+    parser.add_argument("--cell", action="append", help="a cell of char/cells.py (repeat it; default: every cell)")
+    parser.add_argument("--out", default="build/lib", help="folder for the Liberty files")
+    parser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice from signoff extract")
+    parser.add_argument("--lef", default="build/lef", help="folder of CELL.lef, for the area")
+    parser.add_argument("--work", default="build/char", help="folder for the ngspice runs")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="sessions at once (at most the cores)")
+    parser.add_argument("--kit", default=spice.KIT)
+    args = parser.parse_args(argv)
+
+    began, processor = time.monotonic(), 0.0
+    try:
+        spice.kit_folder(args.kit)
+        chosen_corners = [corners.corner(name) for name in args.corner or corners.CORNERS]
+        chosen_cells = [cells.cell(name) for name in args.cell or cells.CELLS]
+        work = tasks(chosen_corners, chosen_cells)
+        workers = most_workers(args.jobs, os.cpu_count() or 1, len(work))
+        done, failed = {}, []
+        with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+            futures = {pool.submit(perform, task, args.netlists, args.work, args.kit): task for task in work}
+            for future in concurrent.futures.as_completed(futures):
+                corner, cell, kind = futures[future]
+                try:
+                    found, seconds = future.result()
+                except CharError as error:
+                    failed.append(f"{cell.name} {kind} at {corner.name}: {error}")
+                    continue
+                done[corner.name, cell.name, kind] = found
+                processor += seconds
+        if failed:
+            raise CharError("; ".join(sorted(failed)))
+        for corner in chosen_corners:
+            every = [assemble(corner, cell, done, args.lef) for cell in chosen_cells]
+            record(Path(args.work) / corner.name / "figures.json", every)
+            path = liberty.write(corner, every, args.out, shown(args.netlists))
+            print(f"wrote {path}")
+    except CharError as error:
+        print(f"char: {error}", file=sys.stderr)
+        return 1
+    wall = time.monotonic() - began
+    print(f"{len(work)} ngspice sessions on {workers} workers: {wall:.1f} s wall, {processor / 60:.2f} core-minutes of ngspice")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan of the library was reviewed twice. The first review hunted ordinary operation, limits
+and mode changes, and budgets, and its figures came from small ngspice runs on bare devices and
+on reconstructions of the latch. The second review read the plan and the specification only, and
+simulated nothing. This table keeps every finding that held for the plan, what we did about it,
+and the check or run that covers it. Where the part is not built yet, the pending row that stands
+for it is named (``signoff/pending``).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - In hold, n3b is held by charge only. Two off PMOS in series leak more than one off NMOS at
+       ss and 125 C, so a stored 0 on n3b drifts past mid-rail in 10 to 20 us and C3 stops
+       driving qb.
+     - serious
+     - A weak long-channel keeper from qb to n3b makes the hold state static. A DC retention
+       bench holds every storage node within 10% of its rail at each corner, and strikes start
+       from the hold state's operating point.
+     - pending rows ``sfg:spec:dlhq_retention`` and ``sfg:spec:dfrbq_retention``, and the upset
+       rows, until the latch exists
+   * - 2
+     - All three slave write paths take master qs, so one strike on master qs near the falling
+       edge closes every slave copy wrong, and the shared node slows CLK to Q.
+     - serious
+     - The slave's three paths come from master n1, n2 and qs, each through its own inverter.
+       The flip-flop is struck at fixed times around both CLK edges.
+     - pending rows ``sfg:spec:dfrbq_snu`` and ``sfg:spec:dfrbq_cq_match``
+   * - 3
+     - One enable or scan mux ahead of the master rejoins the copies, and one select net that
+       glitches near the edge selects SI for every copy.
+     - serious
+     - A mux and a select buffer per branch, and branch k recirculates slave copy k.
+     - pending rows ``sfg:spec:edfrbq_snu`` and ``sfg:spec:sdfrbq_snu`` (DE and SE at both
+       levels)
+   * - 4
+     - One reset branch net that forces n3, n3b, qb and qs leaves n3b and qb both wrong, the
+       unprotected pair.
+     - serious
+     - No branch net reaches both n3b and qb, and every per-branch clock, reset, set, enable and
+       select net is struck alone in the single-node rows.
+     - pending rows of the snu rows of each flip-flop
+   * - 5
+     - If D changes between the closing of TG1 and TG2 and the closing of cg-inv1, the resilient
+       cell and n3b hold different values and qb is left undriven. A RESET_B or SET_B release
+       near the edge splits the copies the same way.
+     - serious
+     - The branch-3 clock closes cg-inv1 later than TG1 and TG2 by more than the CE_A plus
+       cg-inv1 delay at every corner. A bench sweeps D, RESET_B and SET_B across the edge in 5 ps
+       steps and counts the steps after which the copies disagree.
+     - pending rows ``sfg:spec:dlhq_edge`` and ``sfg:spec:dfrbq_edge``
+   * - 6
+     - Forty constraint tables over five sequential cells and two corners by plain bisection are
+       2 to 7 core-hours, past CI's time on 2 cores.
+     - serious
+     - The budget is in core-minutes for 2 cores. One ngspice process serves a table, bisection
+       starts from the neighbouring point and stops at a fixed count, and every step of CI is
+       measured.
+     - ``doc/ci.rst``, measured on the inverter and tap so far; constraint tables come with
+       ``plan:cell:sfg_dlhq_1``
+   * - 7
+     - Bisection over every net, value, corner and pair, plus the fault's replay, is about 98
+       core-minutes.
+     - serious
+     - A ladder of charges with bisection only where a charge upsets, short windows from the
+       hold state, and a row of its own (qs alone) for the fault.
+     - pending rows ``plan:study:upset`` and ``plan:fault:cut_c3_feedback``
+   * - 8
+     - Closed ptap and ntap rings around each cluster stop every gate from crossing, and leave
+       three Metal1 tracks for the nets that must pass a cluster.
+     - serious
+     - A cluster's ring is the two rail tie strips plus tie bars at its ends, so poly crosses
+       inside the ring as in any cell. Metal2 inside a cell stays in one stated OBS band.
+     - pending row ``plan:cell:sfg_dlhq_1`` (latch DRC and LVS) and ``sfg:routed``
+   * - 9
+     - With NWell ending at 5.35 um, the ntap strip has 0.16 um of NWell around it against the
+       0.24 um of NW.e.
+     - serious
+     - NWell to 5.43 um. The template's numbers are held against the rule table in
+       ``sfg/template.py`` and confirmed by the kit's deck on every cell and abutted pair.
+     - signoff's drc and abutment checks on every cell, pair and flip, in ``make test``, and
+       ``tests/test_template.py`` (a case just past NW.e)
+   * - 10
+     - With tapless logic cells and taps every 30 um, a cell near a row start is 28 um from a
+       tie (LU.a, LU.b), and NWell flush with the cell sides breaks NW.c at a row end.
+     - serious
+     - Every cell ties its wells under its rails, NWell runs 0.24 um past the cell sides, and
+       sfg_tap_1 is the end cap.
+     - signoff's drc check, which places each row cell between end caps, and the abutment
+       check; the block row with cells at both ends stands as pending row ``sfg:routed``
+
+Second review
+-------------
+
+The second review's three cases concern the flip-flops, which are not built yet, so none could
+be simulated. Each held when read against the plan. The rule that answers it is written below as
+part of the flip-flop's description, and the case stands on the pending list until the
+flip-flop and its benches exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 34 20
+
+   * - #
+     - Failing case
+     - Rule for the flip-flops
+     - Pending row
+   * - 1
+     - With CLK high, a tolerated pair strike on master <n1, n2> (or <n1, n3>, <n2, n3>) flips the
+       master's resilient cell for good. The transparent slave copies the wrong n1 and n2, while
+       its qs still follows the right master qs, so Q is right at the end of a few-ns window. At
+       the next falling CLK edge cg-inv2 drives slave qs from the wrong qb, and Q flips.
+     - No master pair that the latch tolerates may reach two slave copies. Slave n1 and n2 are
+       written through filters that need two master copies to agree (for example inverting
+       C-elements of master n1 with qs and of master n2 with qs). Each master pair strike is
+       judged after the next falling CLK edge, not at the end of a fixed window.
+     - ``review:second:1``
+   * - 2
+     - Slave TG3 shares the late branch-3 clock with cg-inv1, so it stays open after slave TG1 and
+       TG2 close, while master TG3 opens after one buffer. New D passes master TG3 and the open
+       slave TG3, and Q pulses at the falling CLK edge before cg-inv2 pulls it back.
+     - Master TG3 opens only after slave TG3 has closed, at every corner. The edge bench fails on
+       any transition of Q at a falling CLK edge, besides copies that disagree.
+     - ``review:second:2``
+   * - 3
+     - Edge strikes were planned on master-to-slave nets only. A strike on di1 that holds it
+       past the rising edge, with D changing at the published setup time, leaves master n1 old
+       while n2 is new. CE_A keeps n3 old, and after closing CE_C writes n2 back, so two old
+       copies outvote the new one.
+     - Every internal net of a flip-flop is struck at the five times around both CLK edges,
+       with D changing at the published setup time. The published setup time is lengthened, or
+       the write hardened, until 100 fC passes.
+     - ``review:second:3``

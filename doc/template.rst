@@ -1,0 +1,79 @@
+Row template
+============
+
+Every cell of the library is drawn on one row template, taller than the kit's 3.78 um so that a
+storage cluster can carry its own guard ring. The numbers below are the ones in ``sfg/template.py``
+and ``sfg/rules.py``. The generators take every coordinate from there, and
+``sfg.template.violations()`` holds the template against the kit's rules before anything is drawn.
+
+The numbers were confirmed by the kit's DRC deck through signoff's drc and abutment checks on
+sfg_inv_1 and sfg_tap_1, at their default parameters and at both ends of every parameter range
+(``make test``, which runs ``signoff run signoff/sfg.toml`` and the two variant runs). The abutment
+check places every pair of row cells in every flip, in rows that share rails.
+
+Cell frame
+----------
+
+=====================  ===========================================================
+Item                   Value
+=====================  ===========================================================
+Height                 5.04 um, 12 Metal1 pitches of 0.42 um
+SITE                   ``sfg_core``, 0.48 x 5.04 um, CLASS CORE, SYMMETRY Y
+                       (``lef/sfg_site.lef``)
+Cell width             a multiple of 0.48 um
+Origin                 lower left corner, VSS rail centred on y = 0
+Rails                  Metal1, 0.44 um wide, centred on the cell edge: VSS at y = 0,
+                       VDD at y = 5.04 um
+Metal1 tracks          horizontal, y = 0.21 + 0.42 k um, ten signal tracks (k = 1 to 10)
+Metal2 tracks          vertical, x = 0.24 + 0.48 k um, one through each site centre
+Pins                   Metal1 (8/0 with 8/2 and a label on 8/25), each covering at
+                       least one Metal2 track crossing where a Via1 fits
+=====================  ===========================================================
+
+Wells, implants and ties
+------------------------
+
+=====================  ===========================================================
+Item                   Value
+=====================  ===========================================================
+NWell                  y = 2.40 um to 5.43 um, and 0.24 um past both cell sides
+pSD, PMOS band         y = 2.70 um to 4.86 um, 0.10 um past both cell sides
+pSD, ptap strip        y = -0.18 um to 0.18 um, 0.10 um past both cell sides
+Tie strips             0.30 um of Activ centred on each rail edge, full cell width
+                       (ptap under pSD at VSS, ntap at VDD)
+Tie contacts           x = 0.16 + 0.48 k um, centred on the rail edge
+NMOS Activ             from y = 0.48 um up to at most 2.09 um
+PMOS Activ             within y = 3.00 um to 4.56 um
+=====================  ===========================================================
+
+The NWell top at 5.43 um leaves 0.24 um of NWell over the ntap strip, which ends 0.15 um past
+the VDD edge (NW.e). The NWell reaches 0.24 um past each side so that NW.c and NW.e hold at the
+end of a row. A PFET gate sits at least 0.30 um inside the pSD band (pSD.i) and an NFET gate
+0.30 um from the ptap strip's pSD (pSD.j). The ntap strip starts 0.03 um above the band
+(pSD.d1) and its contacts 0.10 um above it (Cnt.g1).
+
+Tap policy
+----------
+
+Every cell carries both tie strips, contacted to its rails as the kit's cells are, so LU.a and
+LU.b hold in any placement and no tap is needed between cells. sfg_tap_1 is the row's end cap
+and can also be placed wherever more ties are wanted. It adds a ptap bar from the VSS strip up
+to 0.24 um below the NWell (NW.f) and an ntap bar from the VDD strip down to 0.24 um inside the
+NWell (NW.e), and it leaves out the PMOS pSD band so that the ntap bar can reach down. Its pSD
+stays at least 0.30 um from both sides, clear of any neighbour's NMOS. Its width is a parameter
+from 0.96 um to 4.80 um.
+
+Parameter ranges
+----------------
+
+================  ==========  ==================  =============================
+Cell              Parameter   Range               Default
+================  ==========  ==================  =============================
+sfg_inv_1         wn          0.30 to 1.50 um     0.74 um
+sfg_inv_1         wp          0.30 to 1.56 um     1.12 um
+sfg_tap_1         width       0.96 to 4.80 um     0.96 um, in steps of 0.48 um
+================  ==========  ==================  =============================
+
+Widths are on the kit's 5 nm grid. The low and high ends of every range are built by
+``python -m sfg.variants`` and go through signoff's drc, abutment, lvs and lef checks in
+``make test``.

@@ -1,0 +1,57 @@
+"""Every cell at the low and at the high end of all its parameters, with a schematic of the same sizes.
+
+python -m sfg.variants OUT_FOLDER writes OUT_FOLDER/{low,high}/{gds,lef,schematic}, which make test
+hands to signoff run for drc, abutment, lvs and lef.
+"""
+
+import pathlib
+import re
+import sys
+
+from . import build, lef
+from .cells import CELLS
+
+ENDS = ("low", "high")
+
+
+def parameters(name, end):
+    return {param.name: getattr(param, end) for param in CELLS[name].PARAMS}
+
+
+def schematic(name, text, values):
+    """The cell's schematic with each sized device's w set from its parameter; a device that isn't found is an error."""
+    widths = CELLS[name].SCHEMATIC_WIDTHS
+    seen = set()
+    lines = []
+    for line in text.split("\n"):
+        device = line.split()[0] if line.strip() else ""
+        if device in widths:
+            line, count = re.subn(r"\bw=\S+", f"w={values[widths[device]]:g}u", line)
+            if count != 1:
+                raise ValueError(f"{name}: device {device} has {count} w= in its schematic line")
+            seen.add(device)
+        lines.append(line)
+    missing = set(widths) - seen
+    if missing:
+        raise ValueError(f"{name}: the schematic has no device {', '.join(sorted(missing))}")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 1:
+        sys.exit("usage: python -m sfg.variants OUT_FOLDER")
+    top = pathlib.Path(argv[0])
+    for end in ENDS:
+        folders = {kind: top / end / kind for kind in ("gds", "lef", "schematic")}
+        for folder in folders.values():
+            folder.mkdir(parents=True, exist_ok=True)
+        for name in CELLS:
+            values = parameters(name, end)
+            build.write(name, folders["gds"], **values)
+            source = pathlib.Path("cells", f"{name}.spice").read_text()
+            (folders["schematic"] / f"{name}.spice").write_text(schematic(name, source, values))
+        lef.main([str(folders["gds"]), str(folders["lef"])])
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,81 @@
+# snowfield-guard
+
+Upset-hardened standard cells for IHP SG13G2 on 1.2 V sg13_lv devices. Every cell is a KLayout
+PCell written in Python over `klayout.db`, so a user rebuilds a cell from its parameters and
+drops it into a block. The library has its own row template, 5.04 um tall with the site
+`sfg_core`, described in `doc/template.rst`.
+
+The cells built so far are the inverter `sfg_inv_1` and the tap and end cap `sfg_tap_1`. Every
+other cell, study, corner and fault of the plan is listed in `signoff/pending` until it is built.
+
+## Building and testing
+
+Two commands do everything on a fresh machine of the project's kind, from the repository's root:
+
+| Command | What it does |
+|---|---|
+| `make` | creates `.venv` (klayout, numpy and pytest from `requirements.txt`), then builds into `build/`: GDS from the PCells (`build/gds`), LEF through Magic's `lef write` (`build/lef`), extracted netlists through `signoff extract` (`build/extracted`), Liberty at tt and ss from our own ngspice runs on those netlists (`build/lib`), Verilog models with specify delays from the Liberty (`build/verilog`), and every cell at both ends of its parameter ranges (`build/variants`) |
+| `make test` | runs pytest, then signoff's drc, abutment, lvs and lef checks on the parameter-range variants, then `signoff run signoff/sfg.toml` whole; it fails when any of them fails |
+
+`make views` copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `cells/`, where
+they are committed. signoff's rebuilt check compares the committed views with the built ones.
+
+The machine needs `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, and Magic, ngspice,
+KLayout and the sign-off command on its PATH. CI runs `.ci/run`, which checks those and then
+runs the two commands.
+
+## Sign-off
+
+The project needs the sign-off command `signoff` (see `signoff help`). `signoff run
+signoff/sfg.toml` checks the layouts against the kit's DRC deck, abutment in every pair and flip,
+LVS, the LEF abstracts, originality against the kit's cells, the Liberty and Verilog views
+against fresh ngspice runs on the extracted netlists, the specification's rows and the committed
+views. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed is on the pending list, which is what the library gives until every
+cell of the plan is built. `signoff/sfg.limits.toml` is the specification's locked part and is
+never edited here.
+
+## Using the PCells in KLayout
+
+The library `SFG` registers when `sfg/library.py` is loaded. In KLayout's editor, run it once as
+a Python macro (Macros, Macro Development, then open and run `sfg/library.py`), or start KLayout
+with it:
+
+```
+klayout -e -rm sfg/library.py
+```
+
+The cells then appear under the library `SFG` in the cell browser and in the instance dialog,
+where every parameter can be changed. A parameter out of its range gives an error that names the
+parameter and its range, and no layout. From Python:
+
+```python
+import klayout.db as db
+import sfg.library
+
+layout = db.Layout()
+inverter = layout.create_cell("sfg_inv_1", "SFG", {"wn": 0.5, "wp": 0.8})
+```
+
+## Why klayout.db
+
+The cells are PCells over `klayout.db` rather than gdsfactory components with ihp-gdsfactory
+2.0.1, which is also served. A `klayout.db` PCell is what KLayout's editor places and
+re-parameterises, and it is the same code that `make` runs to write the GDS, so the layout a
+user makes in the editor is the one that was signed off. The kit's DRC and LVS decks are
+KLayout's too. `klayout` installs from PyPI on the project's Python 3.11 with no other package,
+while ihp-gdsfactory 2.0.1 is served for Python 3.12 only, with its dependencies left out, and
+needs a pinned gdsfactory 9.51 stack beside it. The library draws every shape itself, so it
+needs nothing of gdsfactory's routing or component library.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `sfg/` | layer map, rule table, row template, drawing helpers, PCell base, cell PCells, the `SFG` library, GDS and LEF writers |
+| `cells/` | per cell, the schematic written as a SPICE netlist (never taken from the layout) and the generated Verilog model |
+| `lef/`, `lib/` | committed LEF and Liberty, each naming its generator |
+| `char/` | characterisation benches, the Liberty writer and the Verilog generator |
+| `signoff/` | `sfg.toml`, the locked `sfg.limits.toml` and the pending list |
+| `tests/` | pytest tests, `tests/cases` (our own inputs), `tests/fixtures` (files from elsewhere), `tests/faults` (planted-bug patches) |
+| `doc/` | `template.rst`, `design_review.rst`, `ci.rst` |

@@ -1,5 +1,5 @@
 # snowfield-guard: every view of the library, built from source into build/.
-#   make          GDS, LEF, extracted netlists, Liberty, Verilog and the parameter-limit variants
+#   make          GDS, LEF, extracted netlists, Liberty, Verilog, the parameter-limit variants and the routed block
 #   make test     pytest, signoff on the parameter-limit variants, then signoff run signoff/sfg.toml
 #   make views    copies the built LEF, Liberty and Verilog into lef/, lib/ and cells/ for commit
 
@@ -15,7 +15,7 @@ ENDS := low high
 
 .PHONY: all gds lef extract lib verilog variants views test pytest signoff signoff-variants clean
 
-all: gds lef extract lib verilog variants
+all: gds lef extract lib verilog variants block
 
 $(VENV): requirements.txt
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT must name the folder that holds ihp-sg13g2"; exit 1; }
@@ -74,3 +74,5 @@ signoff:
 
 clean:
 	rm -rf build
+
+include flow/block.mk

@@ -29,6 +29,8 @@ class Cell:
 CELLS = {cell.name: cell for cell in (
     Cell("sfg_inv_1", ("A",), (("Y", "!A"),), "inv"),
     Cell("sfg_tap_1", footprint="tap"),
+    Cell("sfg_fill_1", footprint="fill"),
+    Cell("sfg_fill_2", footprint="fill"),
 )}
 
 

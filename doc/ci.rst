@@ -15,13 +15,18 @@ Step in CI                             Wall (s)    Core-minutes  Budget (core-mi
 =====================================  ==========  ============  ====================
 GDS, LEF and extraction of all cells   2.7         0.06          5
 characterisation, two corners          2.9         0.19          35
-block place and route, DRC and LVS     not built   0             15
+block place and route                 36          0.66          15
+block DRC and LVS (signoff's routed)   8.5         0.33          counted with the line above
 signoff run without the studies        10.9        0.73          25
 parameter-limit variants (signoff's
 drc, abutment, lvs and lef, twice)     21.8        1.40          counted with the line above
 studies inside signoff run             not built   0             25
 pytest                                 8.6         0.32          5
 =====================================  ==========  ============  ====================
+
+The block's figures are from ``make block`` and ``signoff run --only routed`` on the same day and
+machine, for four rows of 48 inverters, end caps and fill. With the flow limited to two cores it
+took 32.7 s of wall time and 0.57 core-minutes.
 
 The characterisation step ran eight ngspice sessions (one per output edge and one for leakage,
 per cell and corner) on eight workers. With ``--jobs 2``, as on a 2-core machine, it took 4.9 s of

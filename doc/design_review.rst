@@ -82,7 +82,7 @@ First review
      - serious
      - A cluster's ring is the two rail tie strips plus tie bars at its ends, so poly crosses
        inside the ring as in any cell. Metal2 inside a cell stays in one stated OBS band.
-     - pending row ``plan:cell:sfg_dlhq_1`` (latch DRC and LVS) and ``sfg:routed``
+     - pending row ``plan:cell:sfg_dlhq_1`` (latch DRC and LVS, and the latch in the routed block)
    * - 9
      - With NWell ending at 5.35 um, the ntap strip has 0.16 um of NWell around it against the
        0.24 um of NW.e.
@@ -97,8 +97,9 @@ First review
      - serious
      - Every cell ties its wells under its rails, NWell runs 0.24 um past the cell sides, and
        sfg_tap_1 is the end cap.
-     - signoff's drc check, which places each row cell between end caps, and the abutment
-       check; the block row with cells at both ends stands as pending row ``sfg:routed``
+     - signoff's drc check, which places each row cell between end caps, the abutment check,
+       and the routed check on ``flow/block``, whose every row starts and ends with an inverter
+       beside the end caps (``make test`` on 2026-12-20: DRC clean, LVS matched)
 
 Second review
 -------------

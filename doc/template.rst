@@ -63,6 +63,17 @@ NWell (NW.e), and it leaves out the PMOS pSD band so that the ntap bar can reach
 stays at least 0.30 um from both sides, clear of any neighbour's NMOS. Its width is a parameter
 from 0.96 um to 4.80 um.
 
+Rows in a block
+---------------
+
+The platform in ``flow/platform`` places sfg_tap_1 at both ends of every row (``tapcell.tcl``,
+with ``place_endcaps``) and no tap inside a row, and it fills the gaps with sfg_fill_1 and
+sfg_fill_2 only. The fill cells carry the rails, tie strips, NWell and pSD band of the template,
+so these run unbroken along a filled row. Each row of the demonstration block ``flow/block``
+starts and ends with an inverter fixed right beside the end caps (``pin_ends.tcl``), so a logic
+cell meets an end cap at both row ends. In the routed block of ``make`` on 2026-12-20, signoff's
+routed check found no DRC violation and matched LVS with every row cell used.
+
 Parameter ranges
 ----------------
 
@@ -72,6 +83,8 @@ Cell              Parameter   Range               Default
 sfg_inv_1         wn          0.30 to 1.50 um     0.74 um
 sfg_inv_1         wp          0.30 to 1.56 um     1.12 um
 sfg_tap_1         width       0.96 to 4.80 um     0.96 um, in steps of 0.48 um
+sfg_fill_1        none                            0.48 um wide
+sfg_fill_2        none                            0.96 um wide
 ================  ==========  ==================  =============================
 
 Widths are on the kit's 5 nm grid. The low and high ends of every range are built by

@@ -19,7 +19,7 @@ def characterise(tmp_path, netlists=CASES, lef=CASES, *more):
 
 
 def test_both_corners_in_one_run(tmp_path):
-    done = characterise(tmp_path)
+    done = characterise(tmp_path, CASES, CASES, "--cell", "sfg_inv_1", "--cell", "sfg_tap_1")
     assert done.returncode == 0, done.stderr
     assert "8 ngspice sessions" in done.stdout
     for name, volts in (("sfg_typ_1p20V_25C", 1.2), ("sfg_slow_1p08V_125C", 1.08)):

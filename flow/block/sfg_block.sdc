@@ -1,0 +1,6 @@
+# A virtual clock times the ports, and with no clock net CTS has nothing to build
+create_clock -name vclk -period 2.0
+set_input_delay 0.2 -clock vclk [all_inputs]
+set_output_delay 0.2 -clock vclk [all_outputs]
+set_driving_cell -lib_cell sfg_inv_1 -pin Y [all_inputs]
+set_load 0.005 [all_outputs]

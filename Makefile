@@ -1,6 +1,6 @@
 # snowfield-guard: every view of the library, built from source into build/.
 #   make          GDS, LEF, extracted netlists, Liberty, Verilog, the parameter-limit variants and the routed block
-#   make test     pytest, signoff on the parameter-limit variants, then signoff run signoff/sfg.toml
+#   make test     pytest, the kit's DRC on the primitives, signoff on the parameter-limit variants, then signoff run
 #   make views    copies the built LEF, Liberty and Verilog into lef/, lib/ and cells/ for commit
 
 SHELL := /bin/bash
@@ -13,7 +13,7 @@ SCHEMATICS := $(wildcard cells/*.spice)
 CONFIG := signoff/sfg.toml
 ENDS := low high
 
-.PHONY: all gds lef extract lib verilog variants views test pytest signoff signoff-variants clean
+.PHONY: all gds lef extract lib verilog variants views test pytest primitives-drc signoff signoff-variants clean
 
 all: gds lef extract lib verilog variants block
 
@@ -58,10 +58,13 @@ views: all
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v cells/
 
-test: all pytest signoff-variants signoff
+test: all pytest primitives-drc signoff-variants signoff
 
 pytest: $(VENV)
 	$(PYTHON) -m pytest -q tests
+
+primitives-drc: $(VENV)
+	$(PYTHON) -m sfg.primitives_drc build/primitives
 
 signoff-variants: build/variants/.done
 	for end in $(ENDS); do \

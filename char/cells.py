@@ -3,11 +3,22 @@
 import dataclasses
 import itertools
 import re
+import tomllib
 from pathlib import Path
 
 from .errors import CharError
 
 SUPPLIES = {"VDD": "primary_power", "VSS": "primary_ground"}
+LIBRARY = Path(__file__).resolve().parent.parent / "signoff/sfg.toml"
+
+
+@dataclasses.dataclass(frozen=True)
+class Latch:
+    """A level-sensitive latch: while enable is high, the state follows data."""
+
+    enable: str
+    data: str
+    states: tuple = ("IQ", "IQN")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -16,6 +27,7 @@ class Cell:
     inputs: tuple = ()
     functions: tuple = ()  # (output, Liberty function)
     footprint: str = ""
+    latch: Latch = None
 
     @property
     def outputs(self):
@@ -31,6 +43,9 @@ CELLS = {cell.name: cell for cell in (
     Cell("sfg_tap_1", footprint="tap"),
     Cell("sfg_fill_1", footprint="fill"),
     Cell("sfg_fill_2", footprint="fill"),
+    Cell("sfg_dlhq_1", ("D", "GATE"), (("Q", "IQ"),), "dlhq", Latch("GATE", "D")),
+    # The kit's own latch, whose netlist is at hand while ours has no layout; it is never part of our library.
+    Cell("sg13g2_dlhq_1", ("D", "GATE"), (("Q", "IQ"),), "dlhq", Latch("GATE", "D")),
 )}
 
 
@@ -38,6 +53,20 @@ def cell(name):
     if name not in CELLS:
         raise CharError(f"{name} is not in the cell table of char/cells.py")
     return CELLS[name]
+
+
+def listed(path=LIBRARY):
+    """The cells of the library, as [library] cells of the sign-off configuration lists them."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"{path.name} is missing, so the library's cells are unknown")
+    try:
+        names = tomllib.loads(path.read_text())["library"]["cells"]
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise CharError(f"{path.name} gives no list of cells under [library] ({error})") from None
+    if not names or not all(isinstance(name, str) for name in names):
+        raise CharError(f"[library] cells of {path.name} is not a list of cell names")
+    return [cell(name) for name in names]
 
 
 # Boolean functions
@@ -117,6 +146,21 @@ def evaluate(function, levels):
     return value(parse(function))
 
 
+def names(function):
+    """The pin names of a Liberty function, in order of first use."""
+    found = []
+
+    def walk(tree):
+        if isinstance(tree, tuple):
+            for part in tree[1:]:
+                walk(part)
+        elif isinstance(tree, str) and tree not in found:
+            found.append(tree)
+
+    walk(parse(function))
+    return found
+
+
 def states(cell):
     """Every input vector, as {pin: level}."""
     return [dict(zip(cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
@@ -129,13 +173,15 @@ def when(levels):
 
 @dataclasses.dataclass(frozen=True)
 class Arc:
-    """One input edge that turns one output over, with the other inputs held at side."""
+    """One input edge, with the other inputs held at side. It turns one output over, or none at all (a quiet edge)."""
 
     input: str
     output: str
     input_edge: int  # 1 rising, 0 falling
-    output_edge: int
+    output_edge: int  # None for a quiet edge
     side: tuple = ()  # (pin, level) of the other inputs
+    kind: str = "combinational"  # Liberty's timing_type, or quiet
+    stored: tuple = ()  # (output, level) that a state holds before the edge
 
     @property
     def sense(self):
@@ -144,6 +190,8 @@ class Arc:
 
 def arcs(cell):
     """Every arc that the functions allow, for each side state."""
+    if cell.latch:
+        return _latch_arcs(cell)
     found = []
     for (output, function), pin in itertools.product(cell.functions, cell.inputs):
         for side in states(dataclasses.replace(cell, inputs=tuple(other for other in cell.inputs if other != pin))):
@@ -153,6 +201,85 @@ def arcs(cell):
                 if before != after:
                     found.append(Arc(pin, output, edge, after, tuple(side.items())))
     return found
+
+
+def latch_output(cell):
+    """(the output, 1 if it shows the inverted state)."""
+    latch = cell.latch
+    if len(cell.functions) != 1 or cell.functions[0][1] not in latch.states:
+        raise CharError(f"{cell.name} must have one output whose function is {latch.states[0]} or {latch.states[1]}")
+    output, function = cell.functions[0]
+    return output, latch.states.index(function)
+
+
+def _latch_arcs(cell):
+    latch, (output, inverted) = cell.latch, latch_output(cell)
+    found = []
+    for edge in (1, 0):
+        level = edge ^ inverted
+        found.append(Arc(latch.data, output, edge, level, ((latch.enable, 1),), "combinational", ((output, 1 - level),)))
+    for data in (1, 0):
+        level = data ^ inverted
+        found.append(Arc(latch.enable, output, 1, level, ((latch.data, data),), "rising_edge", ((output, 1 - level),)))
+    return found
+
+
+def quiet_edges(cell):
+    """The input edges of a latch that move no output: data while it is closed, and enable with data equal to the state."""
+    if not cell.latch:
+        return []
+    latch, (output, inverted) = cell.latch, latch_output(cell)
+    found = [Arc(latch.data, "", edge, None, ((latch.enable, 0),), "quiet", ((output, level),)) for edge in (1, 0) for level in (1, 0)]
+    found += [Arc(latch.enable, "", edge, None, ((latch.data, data),), "quiet", ((output, data ^ inverted),))
+              for edge in (1, 0) for data in (1, 0)]
+    return found
+
+
+def approach(cell, arc):
+    """The input vectors from the operating point to the start of the arc's edge."""
+    return route(cell, dict(arc.side) | {arc.input: 1 - arc.input_edge}, dict(arc.stored))
+
+
+def route(cell, start, stored):
+    """The input vectors from the operating point to start, with the stored levels of the outputs in place.
+
+    A latch that is closed at the start is first opened to write its stored level, so the operating point is never
+    asked to choose between the two states of its loop. One that is open at the start starts at the operating point,
+    as after a long open phase. Some inner nodes float to their DC level only over microseconds, so the next edge of a
+    latch that opened 2 ns before takes up to 4% less energy (sg13g2_dlhq_1's GATE falling; 0.3% in sfg_dlhq_1).
+    """
+    if not cell.latch or start[cell.latch.enable]:
+        return [start]
+    latch, (output, inverted) = cell.latch, latch_output(cell)
+    written = start | {latch.enable: 1, latch.data: stored[output] ^ inverted}
+    vectors = [written, written | {latch.enable: 0}, start]
+    return [vector for at, vector in enumerate(vectors) if at == 0 or vector != vectors[at - 1]]
+
+
+def quiet_when(cell, pin):
+    """The Liberty condition under which an edge of pin moves no output of a latch."""
+    latch, (output, inverted) = cell.latch, latch_output(cell)
+    if pin == latch.data:
+        return f"!{latch.enable}"
+    same = (f"{latch.data}&{output}", f"!{latch.data}&!{output}") if not inverted else (f"{latch.data}&!{output}", f"!{latch.data}&{output}")
+    return f"({same[0]})|({same[1]})"
+
+
+def stored_states(cell):
+    """Every state of the cell as {pin: level}: each input vector, and for a closed latch each stored level too."""
+    if not cell.latch:
+        return states(cell)
+    output, inverted = latch_output(cell)
+    found = []
+    for levels in states(cell):
+        held = [levels[cell.latch.data] ^ inverted] if levels[cell.latch.enable] else [0, 1]
+        found += [levels | {output: level} for level in held]
+    return found
+
+
+def kinds(cell):
+    """{(input, output): timing_type}."""
+    return {(arc.input, arc.output): arc.kind for arc in arcs(cell)}
 
 
 def senses(cell, arcs_found):

@@ -2,8 +2,9 @@
 
     python -m char.run --corner tt --out build/lib
 
-Every timing task (one output edge of one cell) and every leakage task is one ngspice session in its own folder
-under build/char/CORNER/CELL/, and as many sessions run side by side as the machine has cores.
+The cells are those of [library] in signoff/sfg.toml unless --cell names others. Every task is an ngspice session
+in its own folder under build/char/CORNER/CELL/: one output edge of a cell, a latch's quiet edges, its leakage, or
+one constraint table of a latch. As many sessions run side by side as the machine has cores, the longest first.
 """
 
 import argparse
@@ -14,10 +15,11 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, corners, liberty, measure, spice
+from . import cells, constraints, corners, liberty, measure, spice
 from .errors import CharError
 
 EDGES = {0: "fall", 1: "rise"}
+TIMING = {"rise": 1, "fall": 0, "quiet": None}
 
 
 def most_workers(asked, cores, tasks):
@@ -30,11 +32,16 @@ def most_workers(asked, cores, tasks):
 
 
 def tasks(chosen_corners, chosen_cells):
-    """[(corner, cell, kind)], kind being rise, fall or leakage."""
+    """[(corner, cell, kind)], kind being a constraint table, rise, fall, quiet or leakage; constraint tables first,
+    since they take longest."""
     found = []
     for corner in chosen_corners:
         for cell in chosen_cells:
+            found += [(corner, cell, item.name if item.kind != "pulse" else "pulse") for item in constraints.constraints(cell)]
+    for corner in chosen_corners:
+        for cell in chosen_cells:
             kinds = [EDGES[edge] for edge in (1, 0) if any(arc.output_edge == edge for arc in cells.arcs(cell))]
+            kinds += ["quiet"] * bool(cells.quiet_edges(cell))
             found += [(corner, cell, kind) for kind in kinds + ["leakage"]]
     return found
 
@@ -45,7 +52,10 @@ def perform(task, netlists, work, kit):
     netlist = Path(netlists) / f"{cell.name}.spice"
     if kind == "leakage":
         return measure.leakage(cell, corner, netlist, folder, kit)
-    return measure.timing(cell, corner, netlist, folder, {"rise": 1, "fall": 0}[kind], kit)
+    if kind in TIMING:
+        return measure.timing(cell, corner, netlist, folder, TIMING[kind], kit)
+    values, runs, seconds = constraints.table(cell, corner, netlist, folder, constraints.constraint(cell, kind), kit)
+    return (values, runs), seconds
 
 
 def assemble(corner, cell, done, lef):
@@ -56,7 +66,12 @@ def assemble(corner, cell, done, lef):
         timing = {}
         for kind in ("rise", "fall"):
             timing |= done.get((corner.name, cell.name, kind), {})
-        figures.tables, figures.capacitance = measure.tables(cell, timing)
+        quiet = done.get((corner.name, cell.name, "quiet"), {})
+        figures.tables, figures.capacitance = measure.tables(cell, timing | quiet)
+        figures.quiet = measure.quiet_tables(cell, quiet) if cells.quiet_edges(cell) else {}
+    for item in constraints.constraints(cell):
+        values, _ = done[corner.name, cell.name, item.name if item.kind != "pulse" else "pulse"]
+        figures.constraints.setdefault((item.pin, item.related, item.timing_type), {})[item.table] = values
     return figures
 
 
@@ -66,25 +81,33 @@ def shown(folder):
     return str(folder.relative_to(spice.ROOT)) if folder.is_relative_to(spice.ROOT) else folder.name
 
 
-def record(path, every):
-    """The figures in JSON, for reading and comparing by hand."""
+def record(path, corner, every, done, seconds):
+    """The figures in JSON, for reading and comparing by hand, with each constraint point's bracket and runs and
+    each task's processor seconds."""
     rows = {}
     for figures in every:
         rows[figures.cell.name] = {
+            "processor_s": {kind: seconds[key] for key in seconds for at, name, kind in [key] if (at, name) == (corner.name, figures.cell.name)},
             "area_um2": figures.area,
             "leakage_w": dict(figures.leakage),
             "capacitance_f": figures.capacitance,
             "tables": {f"{pin}->{output}": {name: values.tolist() for name, values in found.items()}
                        for (pin, output), found in figures.tables.items()},
+            "quiet_j": {pin: {name: value if isinstance(value, str) else value.tolist() for name, value in found.items()}
+                        for pin, found in figures.quiet.items()},
+            "constraints_s": {f"{pin} {timing_type} {related}": {name: values.tolist() for name, values in found.items()}
+                              for (pin, related, timing_type), found in figures.constraints.items()},
+            "constraint_points": {kind: done[key][1] for key in done for at, name, kind in [key]
+                                  if (at, name) == (corner.name, figures.cell.name) and kind not in (*TIMING, "leakage")},
         }
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(rows, indent=1) + "\n")
+    path.write_text(json.dumps(rows, indent=1, default=float) + "\n")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m char.run", description="Characterise the cells and write Liberty.")
     parser.add_argument("--corner", action="append", choices=sorted(corners.CORNERS), help="a corner (repeat it; default: every corner)")
-    parser.add_argument("--cell", action="append", help="a cell of char/cells.py (repeat it; default: every cell)")
+    parser.add_argument("--cell", action="append", help="a cell of char/cells.py (repeat it; default: the library's cells)")
     parser.add_argument("--out", default="build/lib", help="folder for the Liberty files")
     parser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice from signoff extract")
     parser.add_argument("--lef", default="build/lef", help="folder of CELL.lef, for the area")
@@ -93,11 +116,13 @@ def main(argv=None):
     parser.add_argument("--kit", default=spice.KIT)
     args = parser.parse_args(argv)
 
-    began, processor = time.monotonic(), 0.0
+    began, seconds, workers = time.monotonic(), {}, 0
     try:
         spice.kit_folder(args.kit)
         chosen_corners = [corners.corner(name) for name in args.corner or corners.CORNERS]
-        chosen_cells = [cells.cell(name) for name in args.cell or cells.CELLS]
+        chosen_cells = [cells.cell(name) for name in args.cell] if args.cell else cells.listed()
+        if missing := [cell.name for cell in chosen_cells if not (Path(args.netlists) / f"{cell.name}.spice").is_file()]:
+            raise CharError("; ".join(f"no netlist for {name}: {Path(args.netlists) / name}.spice is missing" for name in missing))
         work = tasks(chosen_corners, chosen_cells)
         workers = most_workers(args.jobs, os.cpu_count() or 1, len(work))
         done, failed = {}, []
@@ -106,24 +131,25 @@ def main(argv=None):
             for future in concurrent.futures.as_completed(futures):
                 corner, cell, kind = futures[future]
                 try:
-                    found, seconds = future.result()
+                    found, seconds[corner.name, cell.name, kind] = future.result()
                 except CharError as error:
                     failed.append(f"{cell.name} {kind} at {corner.name}: {error}")
                     continue
                 done[corner.name, cell.name, kind] = found
-                processor += seconds
         if failed:
             raise CharError("; ".join(sorted(failed)))
         for corner in chosen_corners:
             every = [assemble(corner, cell, done, args.lef) for cell in chosen_cells]
-            record(Path(args.work) / corner.name / "figures.json", every)
+            record(Path(args.work) / corner.name / "figures.json", corner, every, done, seconds)
             path = liberty.write(corner, every, args.out, shown(args.netlists))
             print(f"wrote {path}")
     except CharError as error:
         print(f"char: {error}", file=sys.stderr)
         return 1
-    wall = time.monotonic() - began
-    print(f"{len(work)} ngspice sessions on {workers} workers: {wall:.1f} s wall, {processor / 60:.2f} core-minutes of ngspice")
+    finally:
+        if seconds:
+            wall, processor = time.monotonic() - began, sum(seconds.values())
+            print(f"{len(seconds)} tasks on {workers} workers: {wall:.1f} s wall, {processor / 60:.2f} core-minutes of ngspice")
     return 0
 
 

@@ -9,6 +9,7 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 from pathlib import Path
 
@@ -95,28 +96,115 @@ def node(port):
 
 # Runs
 
-def run(deck_text, folder, stem, kit=KIT):
-    """Run a whole deck in its own folder, with its own .spiceinit. Returns (log text, seconds of processor time)."""
+def _prepare(folder, kit):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(startup(kit))
-    deck, log = folder / f"{stem}.sp", folder / f"{stem}.out"
-    deck.write_text(deck_text)
     for tool in ("stdbuf", "ngspice"):
         if not shutil.which(tool):
             raise CharError(f"{tool} is not on PATH")
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": kit, "OMP_NUM_THREADS": "1"}
+    return folder, os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": kit, "OMP_NUM_THREADS": "1"}
+
+
+def _reap(process):
+    """The exit code and the processor seconds of a finished ngspice."""
+    # wait4 gives this process's own processor time, which os.times would mix with the other workers'.
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def run(deck_text, folder, stem, kit=KIT):
+    """Run a whole deck in its own folder, with its own .spiceinit. Returns (log text, seconds of processor time)."""
+    folder, environment = _prepare(folder, kit)
+    deck, log = folder / f"{stem}.sp", folder / f"{stem}.out"
+    deck.write_text(deck_text)
     with open(log, "wb") as stream:
         # Without stdbuf a message on stderr can land in the middle of a printed number.
         process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, env=environment,
                                    stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        # wait4 gives this process's own processor time, which os.times would mix with the other workers'.
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+        code, seconds = _reap(process)
     text = log.read_text(errors="replace")
-    if process.returncode != 0:
-        raise CharError(f"ngspice exited with {process.returncode}; see {log}")
-    return text, usage.ru_utime + usage.ru_stime
+    if code != 0:
+        raise CharError(f"ngspice exited with {code}; see {log}")
+    return text, seconds
+
+
+class Session:
+    """One ngspice process in pipe mode: it loads a deck once, then runs batches of commands that we send it.
+
+    Each batch ends with an echo of its own marker, and what ngspice prints up to that marker is read as strictly
+    as a whole log. The process is ended by quit, or killed by its id when a batch fails.
+    """
+
+    def __init__(self, deck_text, folder, stem, kit=KIT):
+        self.folder, environment = _prepare(folder, kit)
+        deck = self.folder / f"{stem}.sp"
+        deck.write_text(deck_text)
+        self.log_path = self.folder / f"{stem}.out"
+        self.log = open(self.log_path, "w")
+        self.batches, self.seconds = 0, None
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", deck.name], cwd=self.folder, env=environment,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        text=True, errors="replace", bufsize=1)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if kind is None:
+            self.close()
+        else:
+            self.kill()
+
+    def ask(self, commands, wanted=()):
+        """Send commands and read {name: value} of the wanted prints or measures in what they print."""
+        self.batches += 1
+        marker = f"@@batch {self.batches}"
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise CharError(f"ngspice ended before batch {self.batches}; see {self.log_path}") from None
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            self.log.flush()
+            raise CharError(f"ngspice ended in batch {self.batches}; see {self.log_path}")
+        self.log.flush()
+        return read("".join(lines) + f"{DONE}\n", wanted, self.log_path)
+
+    def close(self):
+        """Quit ngspice; returns its processor seconds."""
+        if self.seconds is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.log.write(self.process.stdout.read())
+            self.process.stdout.close()
+            self.log.close()
+            code, self.seconds = _reap(self.process)
+            if code != 0:
+                raise CharError(f"ngspice exited with {code}; see {self.log_path}")
+        return self.seconds
+
+    def kill(self):
+        if self.seconds is None:
+            # os.kill rather than Popen.kill, which would reap an ended process and leave wait4 nothing to read.
+            # Until it is reaped, the id stays ours.
+            os.kill(self.process.pid, signal.SIGKILL)
+            _, self.seconds = _reap(self.process)
+            for stream in (self.process.stdin, self.process.stdout, self.log):
+                try:
+                    stream.close()
+                except BrokenPipeError:
+                    pass
 
 
 # Reading the log

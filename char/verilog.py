@@ -3,8 +3,9 @@
     python -m char.verilog build/lib/sfg_typ_1p20V_25C.lib build/verilog
 
 Each path delay is the entry of cell_rise and cell_fall at the reference point, input slew 0.1 ns and load 0.01 pF,
-which are points of the index, so no value is interpolated. A cell without signal pins (a tap) becomes a module with
-no ports, as the kit writes its fill and decap cells.
+and each setup, hold and pulse width is the entry at 0.1 ns on both pins; these are points of the indices, so no value
+is interpolated. A latch keeps its state in a reg that a timing violation sets to x. A cell without signal pins (a
+tap) becomes a module with no ports, as the kit writes its fill and decap cells.
 """
 
 import sys
@@ -18,6 +19,7 @@ from .errors import CharError
 GENERATOR = "char/verilog.py"
 REFERENCE_SLEW_NS = 0.1
 REFERENCE_LOAD_PF = 0.01
+EDGE_WORDS = {"rising": "posedge", "falling": "negedge"}
 
 
 def entry(group, slew=REFERENCE_SLEW_NS, load=REFERENCE_LOAD_PF):
@@ -28,6 +30,19 @@ def entry(group, slew=REFERENCE_SLEW_NS, load=REFERENCE_LOAD_PF):
         raise CharError(f"the {group.kind} table has no entry at slew {slew:g} and load {load:g}; its index is "
                         f"{' '.join(f'{x:g}' for x in slews)} by {' '.join(f'{x:g}' for x in loads)}")
     return float(values[rows[0], columns[0]])
+
+
+def limit(group, slew=REFERENCE_SLEW_NS):
+    """The entry of a constraint table at slew on every axis (one axis for a pulse width)."""
+    if "index_2" in group.attributes:
+        return entry(group, slew, slew)
+    if "index_1" not in group.attributes or "values" not in group.attributes:
+        raise CharError(f"Liberty: the {group.kind} table lacks its own index_1 or values")
+    slews, values = liberty.numbers(group.attributes["index_1"]), liberty.numbers(group.attributes["values"])
+    rows = np.flatnonzero(np.isclose(slews, slew, rtol=1e-6, atol=0))
+    if len(values) != len(slews) or len(rows) != 1:
+        raise CharError(f"the {group.kind} table has no entry at slew {slew:g}; its index is {' '.join(f'{x:g}' for x in slews)}")
+    return float(values[rows[0]])
 
 
 def expression(function):
@@ -44,18 +59,64 @@ def expression(function):
 
 
 def _delays(pin):
-    """{(input, output): (rise ns, fall ns)} for the combinational arcs of an output pin."""
+    """{(input, output): (timing_type, rise ns, fall ns)} for the delay arcs of an output pin."""
     found = {}
     for timing in pin.all("timing"):
-        if timing.attributes.get("timing_type", "combinational") != "combinational":
-            raise CharError(f"pin {pin.name} has a {timing.attributes['timing_type']} arc, which this generator does not write")
+        kind = timing.attributes.get("timing_type", "combinational")
+        if kind not in ("combinational", "rising_edge", "falling_edge"):
+            raise CharError(f"pin {pin.name} has a {kind} arc, which this generator does not write")
         related = timing.attributes.get("related_pin", "").split()
         if len(related) != 1:
             raise CharError(f"a timing group of pin {pin.name} names {len(related)} related pins")
         if "when" in timing.attributes:
             raise CharError(f"the arc from {related[0]} to {pin.name} has a when condition, which this generator does not write")
-        found[related[0], pin.name] = (entry(timing.one("cell_rise")), entry(timing.one("cell_fall")))
+        found[related[0], pin.name] = (kind, entry(timing.one("cell_rise")), entry(timing.one("cell_fall")))
     return found
+
+
+def _limits(pin):
+    """[(kind, data pin, data edge, clock pin, clock edge, ns)] of an input's setup, hold and pulse-width groups;
+    an edge is posedge or negedge."""
+    found = []
+    for timing in pin.all("timing"):
+        kind = timing.attributes.get("timing_type", "")
+        if not kind.startswith(("setup_", "hold_", "min_pulse_width")):
+            continue
+        related = timing.attributes.get("related_pin", "").split()
+        if len(related) != 1:
+            raise CharError(f"a {kind} group of pin {pin.name} names {len(related)} related pins")
+        for group in timing.groups:
+            edge = {"rise_constraint": "posedge", "fall_constraint": "negedge"}.get(group.kind)
+            if edge is None:
+                raise CharError(f"the {kind} of pin {pin.name} holds a {group.kind} group, which this generator does not write")
+            if kind == "min_pulse_width":
+                found.append(("width", pin.name, edge, related[0], edge, limit(group)))
+            else:
+                found.append((kind.split("_")[0], pin.name, edge, related[0], EDGE_WORDS[kind.split("_")[1]], limit(group)))
+    return found
+
+
+def _storage(cell):
+    """(the state's name, its inverse's name, its data pin, the always blocks) of a latch group, or None."""
+    latches = cell.all("latch")
+    if not latches:
+        if cell.all("ff") or cell.all("statetable"):
+            raise CharError(f"{cell.name} has storage that this generator does not write")
+        return None
+    if len(latches) > 1 or len(latches[0].names) != 2:
+        raise CharError(f"{cell.name} must have one latch group with two state names")
+    latch = latches[0]
+    enable, data = (latch.attributes.get(key, "") for key in ("enable", "data_in"))
+    if not enable or not data or set(latch.attributes) - {"enable", "data_in"}:
+        raise CharError(f"the latch of {cell.name} must have exactly enable and data_in")
+    if len(cells.names(data)) != 1:
+        raise CharError(f"the latch of {cell.name} takes its data from {data!r}, and this generator writes one data pin only")
+    state, inverse = latch.names
+    lines = [f"  always @({' or '.join(dict.fromkeys([*cells.names(enable), *cells.names(data)]))})",
+             f"    if ({expression(enable)}) {state} = {expression(data)};",
+             "  always @(notifier)",
+             f"    {state} = 1'bx;"]
+    return state, inverse, cells.names(data)[0], lines
 
 
 def module(cell, source):
@@ -69,20 +130,57 @@ def module(cell, source):
     if not pins:
         return "\n".join(lines + [f"module {cell.name} ();", "endmodule", "`endcelldefine", ""])
     lines += [f"module {cell.name} ({', '.join(outputs + inputs)});", f"  output {', '.join(outputs)};", f"  input {', '.join(inputs)};", ""]
+    storage, limits = _storage(cell), [found for name in inputs for found in _limits(pins[name])]
+    if limits and not storage:
+        raise CharError(f"{cell.name} has setup, hold or pulse limits but no storage")
+    if storage:
+        state, inverse, data, blocks = storage
+        shown = {name for pin in outputs for name in cells.names(pins[pin].attributes.get("function", "0"))}
+        lines += [f"  reg {state};", "  reg notifier;"] + [f"  wire {inverse} = ~{state};"] * (inverse in shown) + ["", *blocks, ""]
     delays = {}
     for name in outputs:
         if "function" not in pins[name].attributes:
             raise CharError(f"{cell.name}: the output {name} has no function")
         lines.append(f"  assign {name} = {expression(pins[name].attributes['function'])};")
         delays |= _delays(pins[name])
-    if delays:
+    if delays or limits:
         lines += ["", "  specify",
-                  f"    // cell_rise and cell_fall at input slew {REFERENCE_SLEW_NS:g} ns and load {REFERENCE_LOAD_PF:g} pF"]
-        for (related, output), (rise, fall) in delays.items():
+                  f"    // cell_rise and cell_fall at input slew {REFERENCE_SLEW_NS:g} ns and load {REFERENCE_LOAD_PF:g} pF"
+                  + f"; limits at {REFERENCE_SLEW_NS:g} ns on every pin" * bool(limits)]
+        for (related, output), (_, rise, fall) in delays.items():
             lines += [f"    specparam rise_{related}_{output} = {rise:.6g};", f"    specparam fall_{related}_{output} = {fall:.6g};"]
-        lines += [f"    ({related} => {output}) = (rise_{related}_{output}, fall_{related}_{output});" for related, output in delays]
+        for kind, pin, edge, _, _, value in limits:
+            lines.append(f"    specparam {kind}_{edge}_{pin} = {value:.6g};")
+        for (related, output), (kind, _, _) in delays.items():
+            if kind == "combinational":
+                lines.append(f"    ({related} => {output}) = (rise_{related}_{output}, fall_{related}_{output});")
+            elif storage:
+                edge = EDGE_WORDS[kind.split("_")[0]]
+                lines.append(f"    ({edge} {related} => ({output} : {data})) = (rise_{related}_{output}, fall_{related}_{output});")
+            else:
+                raise CharError(f"{cell.name}: the {kind} arc from {related} to {output} needs storage")
+        lines += _checks(limits)
         lines.append("  endspecify")
     return "\n".join(lines + ["endmodule", "`endcelldefine", ""])
+
+
+def _checks(limits):
+    """$setuphold where a setup and a hold share their edges, else $setup or $hold, and $width."""
+    lines, paired = [], {}
+    for kind, data, data_edge, clock, clock_edge, _ in limits:
+        if kind != "width":
+            paired.setdefault((data, data_edge, clock, clock_edge), set()).add(kind)
+    for (data, data_edge, clock, clock_edge), kinds in paired.items():
+        if kinds == {"setup", "hold"}:
+            lines.append(f"    $setuphold({clock_edge} {clock}, {data_edge} {data}, setup_{data_edge}_{data}, hold_{data_edge}_{data}, notifier);")
+        elif kinds == {"setup"}:
+            lines.append(f"    $setup({data_edge} {data}, {clock_edge} {clock}, setup_{data_edge}_{data}, notifier);")
+        else:
+            lines.append(f"    $hold({clock_edge} {clock}, {data_edge} {data}, hold_{data_edge}_{data}, notifier);")
+    for kind, data, data_edge, _, _, _ in limits:
+        if kind == "width":
+            lines.append(f"    $width({data_edge} {data}, width_{data_edge}_{data}, 0, notifier);")
+    return lines
 
 
 def write(library_path, folder):

@@ -5,30 +5,31 @@ CI runs ``.ci/run`` on a clean clone: ``make``, then ``make test``. It must end 
 minutes on a 2-core machine too, so each step is budgeted in core-minutes (user plus system CPU
 time) and measured whenever an issue adds work to it.
 
-The figures below come from one run of the make targets in order, each under ``/usr/bin/time``,
-from an empty ``build/`` on 2026-12-20 on the 8-core development machine. The library then held
-sfg_inv_1 and sfg_tap_1. The venv was already in place, so its creation (about half a minute of
-pip, mostly download) is not in the table.
+The figures below were measured on 2026-12-20 on the 8-core development machine, with each make
+target under ``time`` and the library holding sfg_inv_1, sfg_tap_1, sfg_fill_1, sfg_fill_2 and
+sfg_dlhq_1. The venv was already in place, so its creation (about half a minute of pip, mostly
+download) is not in the table.
 
 =====================================  ==========  ============  ====================
 Step in CI                             Wall (s)    Core-minutes  Budget (core-minutes)
 =====================================  ==========  ============  ====================
-GDS, LEF and extraction of all cells   2.7         0.06          5
-characterisation, two corners          2.9         0.19          35
-block place and route                 36          0.66          15
-block DRC and LVS (signoff's routed)   8.5         0.33          counted with the line above
-signoff run without the studies        10.9        0.73          25
+GDS, LEF and extraction of all cells   6           0.1           5
+characterisation, two corners          148         15.1          35
+block place and route                  178         3.0           15
+block DRC and LVS (signoff's routed)   9           0.3           counted with the line above
+signoff run without the studies        45          1.5           25
 parameter-limit variants (signoff's
-drc, abutment, lvs and lef, twice)     21.8        1.40          counted with the line above
+drc, abutment, lvs and lef, twice)     50          2.5           counted with the line above
+kit DRC on the primitives              35          3.1           counted with the line above
 studies inside signoff run             not built   0             25
-pytest                                 8.6         0.32          5
+pytest                                 47          about 1.5     5
 =====================================  ==========  ============  ====================
 
-The block's figures are from ``make block`` and ``signoff run --only routed`` on the same day and
-machine, for four rows of 48 inverters, end caps and fill. With the flow limited to two cores it
-took 32.7 s of wall time and 0.57 core-minutes.
+``make test`` as a whole took 253 s of wall time and 21 core-minutes (pytest, the primitives' DRC,
+the variants and the whole signoff run). Characterisation is one ngspice session per table and
+runs as many sessions as the machine has cores; with two workers the same library took 6.5 to
+8 minutes of wall time and 13 to 16 core-minutes. The latch's setup, hold and pulse-width tables
+dominate it.
 
-The characterisation step ran eight ngspice sessions (one per output edge and one for leakage,
-per cell and corner) on eight workers. With ``--jobs 2``, as on a 2-core machine, it took 4.9 s of
-wall time. A whole ``.ci/run`` on a clean clone with an empty HOME is timed in the closing line of
-its output.
+A whole ``.ci/run`` on a clean clone with an empty HOME is timed in the closing line of its
+output.

@@ -28,8 +28,10 @@ First review
      - A weak long-channel keeper from qb to n3b makes the hold state static. A DC retention
        bench holds every storage node within 10% of its rail at each corner, and strikes start
        from the hold state's operating point.
-     - pending rows ``sfg:spec:dlhq_retention`` and ``sfg:spec:dfrbq_retention``, and the upset
-       rows, until the latch exists
+     - the keeper is in sfg_dlhq_1 (0.30/1.0 um); the pre-layout benches of
+       ``study/latch_prelayout`` put the worst storage node 0.0042% of VDD from its rail at ss
+       with it and n3b at 88% of VDD without it; pending rows ``sfg:spec:dlhq_retention`` and
+       ``sfg:spec:dfrbq_retention`` until the retention bench runs on the extracted netlists
    * - 2
      - All three slave write paths take master qs, so one strike on master qs near the falling
        edge closes every slave copy wrong, and the shared node slows CLK to Q.
@@ -59,7 +61,10 @@ First review
      - The branch-3 clock closes cg-inv1 later than TG1 and TG2 by more than the CE_A plus
        cg-inv1 delay at every corner. A bench sweeps D, RESET_B and SET_B across the edge in 5 ps
        steps and counts the steps after which the copies disagree.
-     - pending rows ``sfg:spec:dlhq_edge`` and ``sfg:spec:dfrbq_edge``
+     - in sfg_dlhq_1 cg-inv1's clock has a slow-rise and a slow-fall stage of four devices in
+       series; the pre-layout benches measured cg-inv1 closing 185 ps (tt) and 329 ps (ss) beyond
+       the CE_A plus cg-inv1 delay; pending rows ``sfg:spec:dlhq_edge`` and
+       ``sfg:spec:dfrbq_edge`` until the edge bench runs, and ``plan:weakness:dlhq_edge_window``
    * - 6
      - Forty constraint tables over five sequential cells and two corners by plain bisection are
        2 to 7 core-hours, past CI's time on 2 cores.
@@ -67,8 +72,8 @@ First review
      - The budget is in core-minutes for 2 cores. One ngspice process serves a table, bisection
        starts from the neighbouring point and stops at a fixed count, and every step of CI is
        measured.
-     - ``doc/ci.rst``, measured on the inverter and tap so far; constraint tables come with
-       ``plan:cell:sfg_dlhq_1``
+     - ``doc/ci.rst``: characterisation of the library with the latch measured at 15 core-minutes
+       on 8 workers and 13 to 16 on 2
    * - 7
      - Bisection over every net, value, corner and pair, plus the fault's replay, is about 98
        core-minutes.
@@ -82,7 +87,8 @@ First review
      - serious
      - A cluster's ring is the two rail tie strips plus tie bars at its ends, so poly crosses
        inside the ring as in any cell. Metal2 inside a cell stays in one stated OBS band.
-     - pending row ``plan:cell:sfg_dlhq_1`` (latch DRC and LVS, and the latch in the routed block)
+     - sfg_dlhq_1 is clean in signoff's drc, lvs and abutment checks and routes in the block
+       (``make test`` on 2026-12-20); its Metal2 band is stated in ``doc/template.rst``
    * - 9
      - With NWell ending at 5.35 um, the ntap strip has 0.16 um of NWell around it against the
        0.24 um of NW.e.

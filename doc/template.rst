@@ -63,6 +63,43 @@ NWell (NW.e), and it leaves out the PMOS pSD band so that the ntap bar can reach
 stays at least 0.30 um from both sides, clear of any neighbour's NMOS. Its width is a parameter
 from 0.96 um to 4.80 um.
 
+Cells with many devices
+-----------------------
+
+The latch and the primitive stages are drawn by a small row compiler (``sfg/stack.py`` and
+``sfg/route.py``). A cell is one row of slots from left to right. A contact slot holds an NMOS
+and a PMOS contact column, a gate slot an NMOS and a PMOS gate, either on one poly line or split
+into two nets, and diffusion runs between the contact slots that bound it, so neighbouring gates
+form a series stack. Slot centres are at least 0.41 um apart, so that two Via1 of one net on a
+track keep V1.b. Every signal net has one vertical Metal1 bar (0.21 um wide) in each of its slots,
+and the poly of every gate is contacted inside the band between the NMOS and PMOS Activ, with the
+pads of neighbouring gates staggered by 0.48 um (Gat.b).
+
+=====================  ===========================================================
+Item                   Value
+=====================  ===========================================================
+Metal2                 horizontal only, on the Metal1 tracks k = 1 to 10
+                       (y = 0.63 um to 4.41 um), 0.20 um wide
+Metal2 band            y = 0.53 um to 4.51 um, written to the LEF as OBS, and as
+                       pin shapes for the pins that run on it
+Track changes          along a net's own bar, or through a Metal1 jumper in a slot
+                       that holds no signal bar
+Pin spines             in sfg_dlhq_1, D runs on track 10 and GATE on track 1
+                       from branch to branch, as part of the pin; Q is a Metal1 bar
+                       that reaches track 10 on a Metal2 track, kept clear for the
+                       block's router
+Tie bars               a ptap bar up to 0.24 um below the NWell and an ntap bar down
+                       to 0.24 um inside it, 0.60 um from the nearest device slot,
+                       with the pSD band cut around the ntap bar
+=====================  ===========================================================
+
+The latch's storage clusters are bounded by tie bars, and the clusters that hold n3b (cg-inv1
+and the keeper) and qb (C3) sit at the two ends of the cell. Each branch has its own input
+inverter from D and its own clock inverters from GATE, so D and GATE reach the branches only on
+their pin spines. The kit's DRC deck is run on every primitive at both ends of its parameter
+ranges by ``python -m sfg.primitives_drc`` in ``make test``, because signoff checks only library
+cells.
+
 Rows in a block
 ---------------
 
@@ -85,7 +122,14 @@ sfg_inv_1         wp          0.30 to 1.56 um     1.12 um
 sfg_tap_1         width       0.96 to 4.80 um     0.96 um, in steps of 0.48 um
 sfg_fill_1        none                            0.48 um wide
 sfg_fill_2        none                            0.96 um wide
+sfg_dlhq_1        wn_out      0.30 to 0.74 um     0.50 um, each of two fingers
+sfg_dlhq_1        wp_out      0.30 to 1.12 um     0.76 um, each of two fingers
+sfg_dlhq_1        l_keeper    0.50 to 2.00 um     1.00 um
 ================  ==========  ==================  =============================
+
+The primitive PCells (sfg_prim_tg, sfg_prim_cginv, sfg_prim_c2, sfg_prim_c3 with wn 0.30 to
+0.74 um and wp 0.30 to 1.12 um, sfg_prim_keeper with w 0.30 to 0.74 um and l 0.13 to 2.00 um)
+are building blocks, not library cells.
 
 Widths are on the kit's 5 nm grid. The low and high ends of every range are built by
 ``python -m sfg.variants`` and go through signoff's drc, abutment, lvs and lef checks in

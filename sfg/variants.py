@@ -19,19 +19,26 @@ def parameters(name, end):
 
 
 def schematic(name, text, values):
-    """The cell's schematic with each sized device's w set from its parameter; a device that isn't found is an error."""
-    widths = CELLS[name].SCHEMATIC_WIDTHS
-    seen = set()
-    lines = []
+    """The cell's schematic with each sized device's w (and l) set from its parameter; a device that isn't found is an error.
+
+    A device is named as in its line (XN), or as SUBCIRCUIT/DEVICE where the name is used in several subcircuits.
+    """
+    cls = CELLS[name]
+    sized = [(device, "w", param) for device, param in cls.SCHEMATIC_WIDTHS.items()]
+    sized += [(device, "l", param) for device, param in getattr(cls, "SCHEMATIC_LENGTHS", {}).items()]
+    seen, lines, inside = set(), [], ""
     for line in text.split("\n"):
-        device = line.split()[0] if line.strip() else ""
-        if device in widths:
-            line, count = re.subn(r"\bw=\S+", f"w={values[widths[device]]:g}u", line)
-            if count != 1:
-                raise ValueError(f"{name}: device {device} has {count} w= in its schematic line")
-            seen.add(device)
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1]
+        for device, key, param in sized:
+            if words and device in (words[0], f"{inside}/{words[0]}"):
+                line, count = re.subn(rf"\b{key}=\S+", f"{key}={values[param]:g}u", line)
+                if count != 1:
+                    raise ValueError(f"{name}: device {device} has {count} {key}= in its schematic line")
+                seen.add(device)
         lines.append(line)
-    missing = set(widths) - seen
+    missing = {device for device, _, _ in sized} - seen
     if missing:
         raise ValueError(f"{name}: the schematic has no device {', '.join(sorted(missing))}")
     return "\n".join(lines)

@@ -38,11 +38,11 @@ def test_trial_that_ends_unsettled_fails():
     arc = next(arc for arc in cells.arcs(cells.cell("sfg_inv_1")) if arc.output_edge == 1)
     trial = measure.Trial(arc, 0.1e-9, 0.01e-12)
     values = {"first0": 0.0, "last0": VDD * (1 - 1.001 * measure.SETTLED), "delay0": 1e-11, "slew0": 1e-11}
-    values |= {f"{kind}{source}{when}0": 0.0 for source in ("vdd", "vss", "a") for kind, when in (("q", ""), ("i", "before"), ("i", "after"))}
+    delivered = dict.fromkeys(("vdd", "vss", "a"), 0.0)
     with pytest.raises(CharError, match="end of trial 0"):
-        measure.reduce_trial(trial, values, 0, VDD)
+        measure.reduce_trial(trial, values, 0, VDD, delivered)
     values["last0"] = VDD * (1 - 0.999 * measure.SETTLED)
-    assert measure.reduce_trial(trial, values, 0, VDD)["delay"] == 1e-11
+    assert measure.reduce_trial(trial, values, 0, VDD, delivered)["delay"] == 1e-11
 
 
 def test_table_must_be_five_by_five():

@@ -5,8 +5,10 @@ import sfg.library  # noqa: F401  registers SFG
 from sfg.cells import CELLS
 from sfg.layers import layer
 from sfg.pcell import ParameterError
+from sfg.primitives import PRIMITIVES
 
-CASES = [(name, param) for name, cls in CELLS.items() for param in cls.PARAMS]
+EVERY = CELLS | PRIMITIVES
+CASES = [(name, param) for name, cls in EVERY.items() for param in cls.PARAMS]
 
 
 def fresh():
@@ -19,7 +21,7 @@ def fresh():
 @pytest.mark.parametrize("end", ["low", "high"])
 def test_parameter_at_its_limit_builds(name, param, end):
     layout = fresh()
-    cell = CELLS[name].build(layout, **{param.name: getattr(param, end)})
+    cell = EVERY[name].build(layout, **{param.name: getattr(param, end)})
     assert not cell.bbox().empty()
     assert cell.name == name
 
@@ -30,7 +32,7 @@ def test_parameter_just_past_its_limit_fails_and_draws_nothing(name, param, end,
     layout = fresh()
     value = getattr(param, end) + sign * param.step
     with pytest.raises(ParameterError) as error:
-        CELLS[name].build(layout, **{param.name: value})
+        EVERY[name].build(layout, **{param.name: value})
     assert param.name in str(error.value)
     assert f"{param.low:g} to {param.high:g}" in str(error.value)
     assert layout.cells() == 0

@@ -1,7 +1,10 @@
 // Demonstration block: eight inverter chains, with end caps and fill added by the platform
-module sfg_block (a, y);
+module sfg_block (a, y, d, g, q);
   input [7:0] a;
   output [7:0] y;
+  input d;
+  input g;
+  output q;
 
   wire [4:0] n0;
   wire [4:0] n1;
@@ -75,5 +78,8 @@ module sfg_block (a, y);
   sfg_inv_1 chain7_3 (.A(n7[2]), .Y(n7[3]));
   sfg_inv_1 chain7_4 (.A(n7[3]), .Y(n7[4]));
   sfg_inv_1 chain7_5 (.A(n7[4]), .Y(y[7]));
+
+  // hardened latch
+  sfg_dlhq_1 latch_0 (.D(d), .GATE(g), .Q(q));
 
 endmodule

@@ -1,0 +1,331 @@
+"""Joins each net's Metal1 bars with horizontal Metal2 on the band's tracks.
+
+The grid is the slots by the band's tracks. A net runs along a track in Metal2, drops to its
+bars through Via1, and changes track along one of its own bars or through a Metal1 jumper in a
+slot that has no signal bar (a gap, or a contact slot with rails only). Nets are routed by A*
+with negotiated congestion: every net is routed with costs that grow where nets overlap, and
+again, until no two nets share a place or a fixed number of rounds has passed.
+"""
+
+import dataclasses
+import heapq
+import random
+
+from .rules import RULES
+from .stack import BAR, PAD_HALF, PIN_ACCESS, TRACKS, StackError, track_y
+
+M2_END = 160      # Metal2 reach past a via centre: V1.a / 2 + M2.c1, so two slots give M2.d
+M2_WIDTH = 200
+VIA = 190
+ROUNDS = 80
+MIDDLE = 0.1      # long runs lean towards the middle tracks, leaving the outer ones to the split slots' nets
+LEAN = 200        # cost per track of a split slot's NMOS net above the lowest track, or PMOS net below the highest
+M2_CLEAR = 2 * M2_END + RULES["M2.b"]          # least distance of two nets' vias on one track
+M1_CLEAR = 2 * PAD_HALF + RULES["M1.b"]        # least distance of two jumper ends in one slot
+VIA_CLEAR = VIA + RULES["V1.b"]
+
+
+@dataclasses.dataclass
+class Net:
+    name: str
+    segments: list = dataclasses.field(default_factory=list)   # (track, x0, x1)
+    vias: set = dataclasses.field(default_factory=set)         # (slot, track)
+    jumpers: list = dataclasses.field(default_factory=list)    # (slot, low track, high track)
+
+    def wire_nodes(self, slots):
+        nodes = set(self.vias)
+        for k, x0, x1 in self.segments:
+            nodes |= {(index, k) for index, slot in enumerate(slots) if min(x0, x1) <= slot.x <= max(x0, x1)}
+        return nodes
+
+    def jump_nodes(self):
+        return {(index, k) for index, low, high in self.jumpers for k in range(low, high + 1)}
+
+
+class Routes:
+    def __init__(self, nets):
+        self.nets = nets
+
+    def draw(self, canvas, slots):
+        for net in self.nets.values():
+            for k, x0, x1 in _merged(net.segments):
+                y = track_y(k)
+                canvas.box("Metal2", x0 - M2_END, y - M2_WIDTH // 2, x1 + M2_END, y + M2_WIDTH // 2)
+            for index, k in sorted(net.vias):
+                x, y = slots[index].x, track_y(k)
+                canvas.box("Via1", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+            for index, low, high in net.jumpers:
+                x = slots[index].x
+                canvas.box("Metal1", x - BAR // 2, track_y(low) - PAD_HALF, x + BAR // 2, track_y(high) + PAD_HALF)
+
+
+def _merged(segments):
+    by_track = {}
+    for k, x0, x1 in segments:
+        by_track.setdefault(k, []).append((min(x0, x1), max(x0, x1)))
+    for k, pieces in sorted(by_track.items()):
+        pieces.sort()
+        start, end = pieces[0]
+        for x0, x1 in pieces[1:]:
+            if x0 <= end:
+                end = max(end, x1)
+            else:
+                yield k, start, end
+                start, end = x0, x1
+        yield k, start, end
+
+
+class Grid:
+    """The slots, their bars and free ranges, and who uses each place in this round."""
+
+    def __init__(self, slots, geometry, own_tracks=None):
+        self.slots, self.geometry = slots, geometry
+        own_tracks = own_tracks or {}
+        self.allowed = {net: set(tracks) for net, tracks in own_tracks.items()}
+        self.common = set(TRACKS)
+        self.terminals = {}
+        for index in range(len(slots)):
+            for net, _, _ in geometry.metal(index):
+                self.terminals.setdefault(net, set()).add(index)
+        self.own = {(index, net): set(geometry.tracks(index, net)) & self.allowed.get(net, self.common)
+                    for net, where in self.terminals.items() for index in where}
+        self.kept = {}    # (slot, track) -> the only net that may use it
+        for net, tracks in own_tracks.items():
+            where = sorted(self.terminals.get(net, ()))
+            for index in range(max(where[0] - 2, 0), min(where[-1] + 3, len(slots))) if where else ():
+                for k in tracks:
+                    self.kept[index, k] = net
+        self.free = {index: geometry.free(index) for index in range(len(slots))}
+        self.history = {}
+        self.wires = {}   # (slot, track) -> {net}
+        self.jumps = {}
+        self.vias = {}    # (slot, track) -> {net}
+        self.splits = {}  # split slot -> (NMOS net, PMOS net, least NMOS top, least PMOS bottom)
+        for index in range(len(slots)):
+            nets = geometry.split(index)
+            if nets:
+                self.splits[index] = nets + geometry.least_cut(index)
+        for index, slot in enumerate(slots):
+            if slot.pin == "top":
+                net = next(iter(slot.nets()))
+                for k in PIN_ACCESS:
+                    for place in self.near_wires(index, k):
+                        self.kept[place] = net
+
+    def near_wires(self, index, k):
+        """Places on the track whose vias would be closer than M2_CLEAR to this one."""
+        x = self.slots[index].x
+        found = []
+        for other in (index - 2, index - 1, index, index + 1, index + 2):
+            if 0 <= other < len(self.slots) and abs(self.slots[other].x - x) < M2_CLEAR:
+                found.append((other, k))
+        return found
+
+    def wire_cost(self, net, node, pressure):
+        crowd = sum(1 for place in self.near_wires(*node) for other in self.wires.get(place, ()) if other != net)
+        return (1 + self.history.get(("w",) + node, 0)) * (1 + pressure * crowd)
+
+    def cut(self, index, extra=()):
+        """(NMOS top, PMOS bottom) of a split slot from the vias taken there, with extra (net, track) vias."""
+        n_net, p_net, n_top, p_bottom = self.splits[index]
+        for k in TRACKS:
+            nets = set(self.vias.get((index, k), ())) | {net for net, track in extra if track == k}
+            if n_net in nets:
+                n_top = max(n_top, track_y(k) + PAD_HALF)
+            if p_net in nets:
+                p_bottom = min(p_bottom, track_y(k) - PAD_HALF)
+        return n_top, p_bottom
+
+    def split_cost(self, net, index, tracks, pressure):
+        """Extra cost of vias of net at a split slot: large where its two bars come closer than M1.b, and a lean
+        towards the NMOS net's tracks being low and the PMOS net's high, so that the two leave room for each other."""
+        if index not in self.splits or net not in self.splits[index][:2]:
+            return 0
+        n_top, p_bottom = self.cut(index, [(net, k) for k in tracks])
+        low = net == self.splits[index][0]
+        lean = sum(LEAN * ((k - TRACKS[0]) if low else (TRACKS[-1] - k)) for k in tracks)
+        return (0 if p_bottom - n_top >= RULES["M1.b"] else 3000 * pressure) + lean
+
+    def jump_allowed(self, index, low, high):
+        free = self.free[index]
+        return bool(free) and free[0] <= track_y(low) - PAD_HALF and track_y(high) + PAD_HALF <= free[1]
+
+    def jump_cost(self, net, index, low, high, pressure):
+        crowd = 0
+        for k in range(low - 1, high + 2):
+            crowd += sum(1 for other in self.jumps.get((index, k), ()) if other != net)
+        return (1 + sum(self.history.get(("j", index, k), 0) for k in range(low, high + 1))) * (1 + pressure * crowd)
+
+
+def route(slots, geometry, joined=(), own_tracks=None):
+    """Routes for every signal net with bars in two or more slots, except joined ones (pins that the level above joins).
+
+    own_tracks gives a net the tracks it alone may use (a pin's Metal2 spine at the band's edge); the other nets keep
+    to the tracks that none of them names.
+    """
+    grid = Grid(slots, geometry, own_tracks or {})
+    wanted = sorted(net for net, where in grid.terminals.items() if len(where) > 1 and net not in joined and net not in ("VDD", "VSS"))
+    for net in wanted:
+        for index in grid.terminals[net]:
+            if not grid.own[index, net]:
+                raise StackError(f"net {net} has no track its bar in slot {index} can reach")
+    order = sorted(wanted, key=lambda net: -_span(slots, grid.terminals[net]))
+    shuffle = random.Random(1)
+    done = {}
+    for round_number in range(ROUNDS):
+        pressure = 1.0 + round_number
+        if round_number:
+            shuffle.shuffle(order)
+        for net in order:
+            if net in done:
+                _release(grid, done.pop(net))
+            found = _route_net(grid, net, pressure)
+            if found is None:
+                raise StackError(f"net {net} can't be routed in the band at all")
+            _occupy(grid, found)
+            done[net] = found
+        clashes = _clashes(grid)
+        if not clashes:
+            for index in grid.splits:
+                slots[index].cut = grid.cut(index)
+            return Routes(done)
+        for key in clashes:
+            grid.history[key] = grid.history.get(key, 0) + 1
+    raise StackError(f"the band is still congested after {ROUNDS} rounds at {sorted(clashes)[:4]}")
+
+
+def _span(slots, where):
+    xs = [slots[index].x for index in where]
+    return max(xs) - min(xs)
+
+
+def _occupy(grid, net):
+    for node in net.vias:
+        grid.vias.setdefault(node, set()).add(net.name)
+    for node in net.wire_nodes(grid.slots):
+        grid.wires.setdefault(node, set()).add(net.name)
+    for node in net.jump_nodes():
+        grid.jumps.setdefault(node, set()).add(net.name)
+
+
+def _release(grid, net):
+    for node in net.vias:
+        grid.vias[node].discard(net.name)
+    for node in net.wire_nodes(grid.slots):
+        grid.wires[node].discard(net.name)
+    for node in net.jump_nodes():
+        grid.jumps[node].discard(net.name)
+
+
+def _clashes(grid):
+    found = set()
+    for node, nets in grid.wires.items():
+        for place in grid.near_wires(*node):
+            if any(a != b for a in nets for b in grid.wires.get(place, ())):
+                found.add(("w",) + node)
+    for (index, k), nets in grid.jumps.items():
+        for other in (k - 1, k, k + 1):
+            if any(a != b for a in nets for b in grid.jumps.get((index, other), ())):
+                found.add(("j", index, k))
+    for index in grid.splits:
+        n_top, p_bottom = grid.cut(index)
+        if p_bottom - n_top < RULES["M1.b"]:
+            found |= {("w", index, k) for k in TRACKS if grid.vias.get((index, k))}
+    return found
+
+
+def _route_net(grid, name, pressure):
+    """A tree from the leftmost terminal to each other terminal in turn, or None."""
+    slots = grid.slots
+    where = sorted(grid.terminals[name], key=lambda index: slots[index].x)
+    net = Net(name)
+    tree = {(where[0], k) for k in grid.own[where[0], name]}
+    first = True
+    for target in where[1:]:
+        path = _search(grid, name, tree, target, pressure)
+        if path is None:
+            return None
+        if first:
+            if len(path) > 1 and path[0][0] == path[1][0]:
+                path = path[1:]
+            net.vias.add(path[0])
+            tree = set()
+            first = False
+        for a, b in zip(path, path[1:]):
+            if a[1] == b[1]:
+                net.segments.append((a[1], slots[a[0]].x, slots[b[0]].x))
+            else:
+                if not {a[1], b[1]} <= grid.own.get((a[0], name), set()):
+                    net.jumpers.append((a[0], min(a[1], b[1]), max(a[1], b[1])))
+                net.vias |= {a, b}
+        net.vias.add(path[-1])
+        tree |= set(path)
+    if _too_close(grid, net):
+        return None
+    return net
+
+
+def _too_close(grid, net):
+    """Two of the net's own vias on one track closer than V1.b."""
+    for index, k in net.vias:
+        for other in (index - 1, index + 1):
+            if (other, k) in net.vias and abs(grid.slots[other].x - grid.slots[index].x) < VIA_CLEAR:
+                return True
+    return False
+
+
+def _straightened(path):
+    """The path without the middle nodes of two track changes in one slot, which would leave a via with no Metal2."""
+    kept = [path[0]]
+    for node, after in zip(path[1:], path[2:] + [None]):
+        if after and kept[-1][0] == node[0] == after[0]:
+            continue
+        kept.append(node)
+    return kept
+
+
+def _search(grid, name, sources, target, pressure):
+    slots = grid.slots
+    goals = {(target, k) for k in grid.own[target, name]}
+    target_x = slots[target].x
+    queue, best, back = [], {}, {}
+    for node in sources:
+        if grid.kept.get(node, name) != name or node[1] not in grid.allowed.get(name, grid.common):
+            continue
+        best[node] = grid.split_cost(name, node[0], [node[1]], pressure)
+        heapq.heappush(queue, (best[node] + abs(slots[node[0]].x - target_x), best[node], node))
+    while queue:
+        _, cost, node = heapq.heappop(queue)
+        if cost > best.get(node, float("inf")):
+            continue
+        if node in goals:
+            path = [node]
+            while path[-1] in back:
+                path.append(back[path[-1]])
+            return _straightened(path[::-1])
+        index, k = node
+        moves = []
+        for other in (index - 1, index + 1):
+            if 0 <= other < len(slots) and grid.kept.get((other, k), name) == name:
+                step = abs(slots[other].x - slots[index].x)
+                extra = grid.split_cost(name, other, [k], pressure) if (other, k) in goals else 0
+                centre = 1 + MIDDLE * abs(k - (TRACKS[0] + TRACKS[-1]) / 2)
+                moves.append(((other, k), step * centre * grid.wire_cost(name, (other, k), pressure) + extra))
+        own = grid.own.get((index, name), set())
+        for k2 in grid.allowed.get(name, grid.common):
+            if k2 == k or grid.kept.get((index, k2), name) != name:
+                continue
+            low, high = min(k, k2), max(k, k2)
+            if k in own and k2 in own:
+                moves.append(((index, k2), 300 * (high - low) * grid.wire_cost(name, (index, k2), pressure)
+                              + grid.split_cost(name, index, [k, k2], pressure)))
+            elif grid.jump_allowed(index, low, high):
+                moves.append(((index, k2), (1500 + 300 * (high - low)) * grid.jump_cost(name, index, low, high, pressure)
+                              * grid.wire_cost(name, (index, k2), pressure)))
+        for nxt, step_cost in moves:
+            total = cost + step_cost
+            if total < best.get(nxt, float("inf")):
+                best[nxt] = total
+                back[nxt] = node
+                heapq.heappush(queue, (total + abs(slots[nxt[0]].x - target_x), total, nxt))
+    return None

@@ -1,0 +1,37 @@
+import klayout.db as db
+import klayout.rdb as rdb
+import pytest
+
+from sfg import primitives_drc
+
+
+def report(folder, name, counts):
+    database = rdb.ReportDatabase("drc")
+    cell = database.create_cell("top")
+    for rule, count in counts.items():
+        category = database.create_category(rule)
+        for number in range(count):
+            database.create_item(cell.rdb_id(), category.rdb_id()).add_value(db.DBox(0, 0, 1, 1))
+    database.save(str(folder / name))
+
+
+def test_no_report_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="no report"):
+        primitives_drc.markers(tmp_path)
+
+
+def test_markers_are_counted_over_reports(tmp_path):
+    report(tmp_path, "main.lyrdb", {"M1.b": 2, "Cnt.f": 0})
+    report(tmp_path, "extra.lyrdb", {"M1.b": 1})
+    assert primitives_drc.markers(tmp_path) == {"M1.b": 3}
+
+
+def test_a_clean_report_gives_no_marker(tmp_path):
+    report(tmp_path, "main.lyrdb", {"M1.b": 0})
+    assert primitives_drc.markers(tmp_path) == {}
+
+
+def test_the_layout_holds_every_primitive_at_both_ends(tmp_path):
+    names = primitives_drc.layout(tmp_path / "p.gds")
+    assert len(names) == 2 * len(primitives_drc.PRIMITIVES)
+    assert {name.rsplit("_", 1)[1] for name in names} == {"low", "high"}

@@ -1,0 +1,95 @@
+import klayout.db as db
+import pytest
+
+from sfg import route, stack
+from sfg.draw import Canvas
+from sfg.primitives import c_element, compile_row, flipped, inverter, joined, transmission_gate
+from sfg.stack import StackError, contact, gate, tie
+
+
+def compiled(slots, **options):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("row")
+    width, geometry = compile_row(Canvas(cell), slots, **options)
+    return layout, cell, width, geometry
+
+
+def test_joined_shares_a_rail_contact_only_between_equal_widths():
+    same = joined(flipped(inverter("a", "b", 500, 760)), inverter("b", "c", 500, 760))
+    other = joined(flipped(inverter("a", "b", 500, 760)), inverter("b", "c", 300, 460))
+    assert len(same) == len(other) - 1
+
+
+def test_a_run_with_two_widths_is_refused():
+    slots = [contact("VSS", "VDD"), gate("a", "a", 500, 760), gate("b", "b", 300, 760), contact("y", "y")]
+    with pytest.raises(StackError, match="one width per run"):
+        stack.place(slots)
+
+
+def test_a_run_that_ends_on_a_gate_is_refused():
+    with pytest.raises(StackError, match="must start and end with a contact"):
+        stack.place([contact("VSS", "VDD"), gate("a", "a", 500, 760)])
+
+
+def test_a_gate_without_a_width_is_refused():
+    with pytest.raises(StackError, match="needs a width"):
+        gate("a", "a", 500, 0)
+
+
+def test_tie_bars_keep_their_clearance_and_the_cell_is_whole_sites():
+    slots = joined(inverter("a", "b", 500, 760), [tie()], inverter("b", "c", 500, 760))
+    stack.place(slots)
+    ties = [index for index, slot in enumerate(slots) if slot.kind == "tie"]
+    for index in ties:
+        assert slots[index].x - slots[index - 1].x >= stack.TIE_CLEAR
+        assert slots[index + 1].x - slots[index].x >= stack.TIE_CLEAR
+    assert stack.width_of(slots) % 480 == 0
+
+
+def test_pin_slots_sit_on_a_metal2_track():
+    slots = joined(inverter("a", "b", 500, 760), inverter("b", "y", 500, 760))
+    slots[-1].pin = "top"
+    stack.place(slots)
+    assert (slots[-1].x - 240) % 480 == 0
+
+
+def test_split_gates_get_their_bars_apart_after_routing():
+    slots = joined(inverter("g", "gb", 300, 460), transmission_gate("a", "b", "g", "gb", 500, 760), inverter("b", "y", 500, 760))
+    compiled(slots)
+    split = next(slot for slot in slots if slot.kind == "gate" and slot.n != slot.p)
+    assert split.cut and split.cut[1] - split.cut[0] >= 180
+
+
+def test_every_net_is_joined_by_its_route():
+    slots = c_element(("a", "b"), "y", 500, 760) + flipped(c_element(("y", "a"), "z", 500, 760))
+    layout, cell, _, geometry = compiled(joined(slots))
+    metal2 = db.Region(cell.begin_shapes_rec(layout.layer(10, 0)))
+    assert not metal2.is_empty()
+    assert metal2.width_check(200).is_empty()
+    assert metal2.space_check(210).is_empty()
+
+
+def test_straightened_path_drops_the_middle_of_two_track_changes():
+    path = [(1, 2), (2, 2), (2, 5), (2, 7), (3, 7)]
+    assert route._straightened(path) == [(1, 2), (2, 2), (2, 7), (3, 7)]
+
+
+def test_a_net_that_no_bar_can_reach_is_refused():
+    slots = joined(inverter("a", "b", 500, 760), inverter("b", "c", 500, 760))
+    runs = stack.place(slots)
+    geometry = stack.Geometry(slots, runs)
+    stack.pad_levels(slots, geometry)
+    with pytest.raises(StackError, match="no track"):
+        route.route(slots, geometry, own_tracks={"b": (0,)})
+
+
+def test_an_overfull_band_is_refused_after_its_rounds(monkeypatch):
+    monkeypatch.setattr(route, "ROUNDS", 1)
+    monkeypatch.setattr(route, "_clashes", lambda grid: {("w", 0, 2)})
+    slots = joined(inverter("a", "b", 500, 760), inverter("b", "c", 500, 760))
+    runs = stack.place(slots)
+    geometry = stack.Geometry(slots, runs)
+    stack.pad_levels(slots, geometry)
+    with pytest.raises(StackError, match="still congested after 1 rounds"):
+        route.route(slots, geometry)

@@ -5,8 +5,10 @@ PCell written in Python over `klayout.db`, so a user rebuilds a cell from its pa
 drops it into a block. The library has its own row template, 5.04 um tall with the site
 `sfg_core`, described in `doc/template.rst`.
 
-The cells built so far are the inverter `sfg_inv_1`, the tap and end cap `sfg_tap_1`, and the
-fill cells `sfg_fill_1` and `sfg_fill_2`. Every other cell, study, corner and fault of the plan
+The cells built so far are the inverter `sfg_inv_1`, the tap and end cap `sfg_tap_1`, the fill
+cells `sfg_fill_1` and `sfg_fill_2`, and the hardened latch `sfg_dlhq_1`, with the primitive
+stages it is built from (transmission gate, clocked inverter, 2- and 3-input C-elements and the
+keeper) as PCells of their own. Every other cell, study, corner and fault of the plan
 is listed in `signoff/pending` until it is built. A small block of our cells is placed and routed
 on our own OpenROAD-flow-scripts platform (`flow/platform`, `flow/block`) to show that the cells
 abut in real rows and route.
@@ -18,7 +20,7 @@ Two commands do everything on a fresh machine of the project's kind, from the re
 | Command | What it does |
 |---|---|
 | `make` | creates `.venv` (klayout, numpy and pytest from `requirements.txt`), then builds into `build/`: GDS from the PCells (`build/gds`), LEF through Magic's `lef write` (`build/lef`), extracted netlists through `signoff extract` (`build/extracted`), Liberty at tt and ss from our own ngspice runs on those netlists (`build/lib`), Verilog models with specify delays from the Liberty (`build/verilog`), every cell at both ends of its parameter ranges (`build/variants`), and the routed block with its merged GDS (`build/block`) |
-| `make test` | runs pytest, then signoff's drc, abutment, lvs and lef checks on the parameter-range variants, then `signoff run signoff/sfg.toml` whole; it fails when any of them fails |
+| `make test` | runs pytest, the kit's DRC deck on every primitive PCell at both ends of its parameter ranges, signoff's drc, abutment, lvs and lef checks on the cells' parameter-range variants, then `signoff run signoff/sfg.toml` whole; it fails when any of them fails |
 
 `make views` copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `cells/`, where
 they are committed. signoff's rebuilt check compares the committed views with the built ones.
@@ -76,10 +78,11 @@ needs nothing of gdsfactory's routing or component library.
 
 | Folder | Contents |
 |---|---|
-| `sfg/` | layer map, rule table, row template, drawing helpers, PCell base, cell PCells, the `SFG` library, GDS and LEF writers |
+| `sfg/` | layer map, rule table, row template, drawing helpers, PCell base, the row compiler and band router for cells with many devices, primitive and cell PCells, the `SFG` library, GDS and LEF writers |
 | `cells/` | per cell, the schematic written as a SPICE netlist (never taken from the layout) and the generated Verilog model |
 | `lef/`, `lib/` | committed LEF and Liberty, each naming its generator |
 | `char/` | characterisation benches, the Liberty writer and the Verilog generator |
+| `study/` | the latch's pre-layout benches (`study/latch_prelayout`) and the studies |
 | `flow/` | our OpenROAD-flow-scripts platform (`flow/platform`) and the demonstration block (`flow/block`) |
 | `signoff/` | `sfg.toml`, the locked `sfg.limits.toml` and the pending list |
 | `tests/` | pytest tests, `tests/cases` (our own inputs), `tests/fixtures` (files from elsewhere), `tests/faults` (planted-bug patches) |

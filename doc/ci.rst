@@ -21,7 +21,9 @@ signoff run without the studies        45          1.5           25
 parameter-limit variants (signoff's
 drc, abutment, lvs and lef, twice)     50          2.5           counted with the line above
 kit DRC on the primitives              35          3.1           counted with the line above
-studies inside signoff run             not built   0             25
+studies inside signoff run: retention
+and edge benches, two corners          275         13.3          25
+the keeper fault (with its clean run)  212         12.4          counted with the line above
 pytest                                 47          about 1.5     5
 =====================================  ==========  ============  ====================
 
@@ -30,6 +32,10 @@ the variants and the whole signoff run). Characterisation is one ngspice session
 runs as many sessions as the machine has cores; with two workers the same library took 6.5 to
 8 minutes of wall time and 13 to 16 core-minutes. The latch's setup, hold and pulse-width tables
 dominate it.
+
+The keeper fault is slow because signoff first runs the whole spec group on a clean copy, which
+repeats the edge bench, before it runs the faulted row. The studies and the fault together come
+to about 26 core-minutes, one over their budget.
 
 A whole ``.ci/run`` on a clean clone with an empty HOME is timed in the closing line of its
 output.

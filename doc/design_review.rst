@@ -28,10 +28,12 @@ First review
      - A weak long-channel keeper from qb to n3b makes the hold state static. A DC retention
        bench holds every storage node within 10% of its rail at each corner, and strikes start
        from the hold state's operating point.
-     - the keeper is in sfg_dlhq_1 (0.30/1.0 um); the pre-layout benches of
-       ``study/latch_prelayout`` put the worst storage node 0.0042% of VDD from its rail at ss
-       with it and n3b at 88% of VDD without it; pending rows ``sfg:spec:dlhq_retention`` and
-       ``sfg:spec:dfrbq_retention`` until the retention bench runs on the extracted netlists
+     - the keeper is in sfg_dlhq_1 (0.30/1.0 um). Row dlhq_retention, bench ``study/retention.py``
+       on the extracted netlist: the worst storage node is 0.0042% of VDD from its rail at ss.
+       The fault drop_n3b_keeper (``tests/faults/drop_n3b_keeper.patch``) fails that row with
+       62% at ss and 12% at tt. ``tests/test_retention.py`` compares n3b's offset with the keeper's
+       conductance against the leakage it beats, by hand (within 10% at ss). All from
+       ``signoff run`` on 2026-12-20; ``sfg:spec:dfrbq_retention`` stands until the flip-flop
    * - 2
      - All three slave write paths take master qs, so one strike on master qs near the falling
        edge closes every slave copy wrong, and the shared node slows CLK to Q.
@@ -63,8 +65,10 @@ First review
        steps and counts the steps after which the copies disagree.
      - in sfg_dlhq_1 cg-inv1's clock has a slow-rise and a slow-fall stage of four devices in
        series; the pre-layout benches measured cg-inv1 closing 185 ps (tt) and 329 ps (ss) beyond
-       the CE_A plus cg-inv1 delay; pending rows ``sfg:spec:dlhq_edge`` and
-       ``sfg:spec:dfrbq_edge`` until the edge bench runs, and ``plan:weakness:dlhq_edge_window``
+       the CE_A plus cg-inv1 delay. Row dlhq_edge, bench ``study/edge.py`` on the extracted
+       netlist in ``signoff run`` on 2026-12-20, still finds 6 (tt) and 13 (ss) D-edge steps after
+       which the copies disagree 5 ns after the GATE fall, so the row is a listed miss
+       (``sfg:spec:dlhq_edge``, ``plan:weakness:dlhq_edge_window``)
    * - 6
      - Forty constraint tables over five sequential cells and two corners by plain bisection are
        2 to 7 core-hours, past CI's time on 2 cores.

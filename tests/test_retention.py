@@ -1,0 +1,118 @@
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import pytest
+
+from char import corners, spice
+from study import retention
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+VDD = 1.08
+
+
+def held(offsets=None):
+    """Node volts of both stored values at their rails, with offsets {(stored, node): volts} moved off them."""
+    values = {}
+    for stored in (0, 1):
+        values[stored] = {}
+        for node in retention.NODES:
+            high = (node in retention.HIGH_WHEN_ZERO) == (stored == 0)
+            values[stored][node] = VDD if high else 0.0
+    for (stored, node), volts in (offsets or {}).items():
+        values[stored][node] += volts
+    return values
+
+
+def printed(values, vdd=VDD):
+    lines = [f"held{stored}_{node} = {volts:.6e}" for stored, nodes in values.items() for node, volts in nodes.items()]
+    return "\n".join(lines + [f"held_vdd = {vdd:.6e}"]) + "\n"
+
+
+def test_the_worst_node_wins_in_either_order():
+    one = retention.distances(held({(0, "n3b"): -0.05, (1, "qb"): -0.02}), VDD)
+    two = retention.distances(held({(0, "n3b"): -0.02, (1, "qb"): -0.05}), VDD)
+    assert retention.worst(one)[0] == (0, "n3b")
+    assert retention.worst(two)[0] == (1, "qb")
+    assert retention.worst(one)[1] == pytest.approx(100 * 0.05 / VDD, abs=1e-9)
+
+
+def test_a_node_just_past_ten_percent_reads_past_ten():
+    found = retention.distances(held({(1, "n3b"): 0.1005 * VDD}), VDD)
+    assert retention.worst(found)[1] > 10
+    found = retention.distances(held({(1, "n3b"): 0.0995 * VDD}), VDD)
+    assert retention.worst(found)[1] < 10
+
+
+def test_read_gives_every_node():
+    values, vdd = retention.read(printed(held({(0, "qs"): -0.01})))
+    assert vdd == VDD and values[0]["qs"] == pytest.approx(VDD - 0.01, abs=1e-9)
+
+
+def test_a_missing_node_fails():
+    with pytest.raises(retention.RetentionError, match="no value for 1_n3b"):
+        retention.read(printed(held()).replace("held1_n3b", "held1_nxx"))
+
+
+def test_a_garbled_value_fails():
+    with pytest.raises(retention.RetentionError, match="garbled"):
+        retention.read(printed(held()).replace("held0_qb = 0.000000e+00", "held0_qb = 0.0.0"))
+
+
+def test_nothing_to_judge_fails():
+    with pytest.raises(retention.RetentionError):
+        retention.worst({})
+
+
+def ngspice(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spice.startup())
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"})
+    assert done.returncode == 0, done.stdout[-2000:]
+    return done.stdout
+
+
+def value(text, name):
+    match = re.search(rf"^{name} = (\S+)", text, re.M)
+    assert match, f"ngspice printed no {name}"
+    return float(match[1])
+
+
+def test_keeper_against_the_leakage_it_beats_at_ss(tmp_path):
+    """By hand: a stored 0 on n3b sits at (off cg-inv1 PMOS stack + off keeper PMOS) / keeper NMOS conductance."""
+    netlist = ROOT / "build" / "extracted" / "sfg_dlhq_1.spice"
+    if not netlist.is_file():
+        raise FileNotFoundError(f"{netlist} is made by make; run make before the tests")
+    header = spice.header(corners.corner("ss"))
+    devices = header + """
+* keeper NMOS on, 1 mV across it
+xkn kd vdd 0 0 sg13_lv_nmos w=0.3u l=1.0u ng=1 m=1
+vkd kd 0 1m
+* cg-inv1 PMOS stack off, into n3b near 0
+xpa pm vdd vdd vdd sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
+xpc 0 vdd pm vdd sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
+* keeper PMOS off
+xkp 0 vdd vdd vdd sg13_lv_pmos w=0.3u l=1.0u ng=1 m=1
+vdd vdd 0 {vdd}
+.control
+op
+let keeper_s = -i(vkd) / 1m
+let leak_a = -i(vdd)
+print keeper_s leak_a
+.endc
+.end
+"""
+    text = ngspice(tmp_path / "devices", "* keeper and leakage at ss\n" + devices)
+    conductance, leakage = value(text, "keeper_s"), value(text, "leak_a")
+    by_hand = leakage / conductance
+
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "header.spice").write_text(header)
+    text = ngspice(tmp_path / "bench", retention.deck(tmp_path / "bench" / "header.spice", netlist))
+    values, vdd = retention.read(text)
+    simulated = values[1]["n3b"]
+    assert 0.5 < simulated / by_hand < 2, (simulated, by_hand, conductance, leakage)

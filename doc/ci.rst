@@ -37,5 +37,8 @@ The keeper fault is slow because signoff first runs the whole spec group on a cl
 repeats the edge bench, before it runs the faulted row. The studies and the fault together come
 to about 26 core-minutes, one over their budget.
 
-A whole ``.ci/run`` on a clean clone with an empty HOME is timed in the closing line of its
-output.
+A whole ``.ci/run`` on a clean clone of the commit that added the studies, with an empty HOME,
+took 316 s for ``make`` and 271 s for ``make test`` on the same machine; each run prints these
+two times in the closing line of its output. In that run signoff reported 8 s for the fault
+check against the 212 s of the run in the table; the reason for the difference was not looked
+into.

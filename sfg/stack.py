@@ -4,13 +4,13 @@ A cell with many devices is described as one row of slots from left to right. A 
 holds an NMOS and a PMOS contact column, each on a net; a gate slot holds an NMOS and a PMOS
 gate, shared (one poly line) or split (two nets, one on each side). Diffusion runs between the
 contact slots that bound it, so adjacent gates form a series stack. Every signal net gets one
-vertical Metal1 bar in its slot, and route.py joins the bars with horizontal Metal2 in the
-band between the Metal1 tracks k = 2 and k = 9.
+vertical Metal1 bar in its slot, and route.py joins the bars with horizontal Metal2 on the
+band's tracks (TRACKS).
 """
 
 import dataclasses
 
-from .draw import column_span, contact_count, frame
+from .draw import column_span, frame
 from .rules import RULES
 from .template import TEMPLATE
 
@@ -117,6 +117,8 @@ def place(slots):
     for index, slot in enumerate(slots):
         if index:
             before = slots[index - 1]
+            if slot.kind == before.kind == "tie":
+                raise StackError(f"tie bars at slots {index - 1} and {index} with no device between them")
             least = SLOT_PITCH
             if before.kind == "gate" or slot.kind == "gate":
                 other = before if slot.kind == "gate" else slot
@@ -125,8 +127,6 @@ def place(slots):
                     least = max(least, this.half + RULES["Cnt.f"] + RULES["Cnt.a"] // 2)
                 elif other.kind == "gate":
                     least = max(least, this.half + RULES["Gat.b"] + other.half)
-            if "tie" in (slot.kind, before.kind) and {slot.kind, before.kind} != {"tie", "gap"}:
-                least = max(least, TIE_CLEAR)
             x = slots[index - 1].x + least
         for side in "np":
             if index in starts[side] and last_end[side] is not None:
@@ -136,8 +136,9 @@ def place(slots):
                 if slots[back].kind in ("contact", "gate"):
                     x = max(x, slots[back].x + TIE_CLEAR)
                     break
-        if slot.kind in ("contact", "gate") and _after_tie(slots, index):
-            x = max(x, _after_tie(slots, index) + TIE_CLEAR)
+        tie_before = _after_tie(slots, index) if slot.kind in ("contact", "gate") else None
+        if tie_before is not None:
+            x = max(x, tie_before + TIE_CLEAR)
         if slot.pin:
             x = TEMPLATE.m2_track(-(-(x - TEMPLATE.m2_offset) // TEMPLATE.m2_pitch))
         slot.x = x
@@ -148,12 +149,13 @@ def place(slots):
 
 
 def _after_tie(slots, index):
+    """x of the tie bar that comes after the last device slot before index, or None."""
     for back in range(index - 1, -1, -1):
         if slots[back].kind == "tie":
             return slots[back].x
         if slots[back].kind in ("contact", "gate"):
-            return 0
-    return 0
+            return None
+    return None
 
 
 def width_of(slots):
@@ -338,8 +340,6 @@ def draw(canvas, slots, routes=None, width=None, labels=()):
                 canvas.box("GatPoly", left, n[0] - r["Gat.c"], right, y)
             if side in ("g", "p") and p:
                 canvas.box("GatPoly", left, y + r["Cnt.a"], right, p[1] + r["Gat.c"])
-            if side == "g" and not n:
-                pass
 
     # Metal1 bars and rail stubs
     for index, slot in enumerate(slots):
@@ -398,5 +398,3 @@ def _tie(canvas, x):
         canvas.contact(x - r["Cnt.a"] // 2, y)
     canvas.box("Metal1", x - BAR // 2, low - r["M1.c1"], x + BAR // 2, t.height)
 
-
-del contact_count

@@ -47,6 +47,11 @@ def test_tie_bars_keep_their_clearance_and_the_cell_is_whole_sites():
     assert stack.width_of(slots) % 480 == 0
 
 
+def test_two_tie_bars_side_by_side_are_refused():
+    with pytest.raises(StackError, match="no device between"):
+        stack.place(joined(inverter("a", "b", 500, 760), [tie(), tie()], inverter("b", "c", 500, 760)))
+
+
 def test_pin_slots_sit_on_a_metal2_track():
     slots = joined(inverter("a", "b", 500, 760), inverter("b", "y", 500, 760))
     slots[-1].pin = "top"

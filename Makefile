@@ -11,7 +11,7 @@ SFG_SOURCES := $(wildcard sfg/*.py sfg/cells/*.py)
 CHAR_SOURCES := $(wildcard char/*.py)
 SCHEMATICS := $(wildcard cells/*.spice)
 CONFIG := signoff/sfg.toml
-ENDS := low high
+ENDS := low high odd_low odd_high
 
 .PHONY: all gds lef extract lib verilog variants views test pytest primitives-drc signoff signoff-variants clean
 

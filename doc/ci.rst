@@ -19,8 +19,10 @@ block place and route                  178         3.0           15
 block DRC and LVS (signoff's routed)   9           0.3           counted with the line above
 signoff run without the studies        45          1.5           25
 parameter-limit variants (signoff's
-drc, abutment, lvs and lef, twice)     50          2.5           counted with the line above
-kit DRC on the primitives              35          3.1           counted with the line above
+drc, abutment, lvs and lef, four
+times)                                 101         5.3           counted with the line above
+kit DRC on the primitives, four
+values of each parameter               37          3.8           counted with the line above
 studies inside signoff run: retention
 and edge benches, two corners          275         13.3          25
 the keeper fault (with its clean run)  212         12.4          counted with the line above
@@ -36,6 +38,11 @@ dominate it.
 The keeper fault is slow because signoff first runs the whole spec group on a clean copy, which
 repeats the edge bench, before it runs the faulted row. The studies and the fault together come
 to about 26 core-minutes, one over their budget.
+
+The parameter-limit variants and the primitives' DRC were measured again when the odd multiples of
+each step next to the ends of the ranges were added (``make signoff-variants`` and ``make
+primitives-drc`` under ``time`` on 2026-12-20, same machine). They doubled the variant runs from
+two to four.
 
 A whole ``.ci/run`` on a clean clone of the commit that added the studies, with an empty HOME,
 took 316 s for ``make`` and 271 s for ``make test`` on the same machine; each run prints these

@@ -97,8 +97,8 @@ The latch's storage clusters are bounded by tie bars, and the clusters that hold
 and the keeper) and qb (C3) sit at the two ends of the cell. Each branch has its own input
 inverter from D and its own clock inverters from GATE, so D and GATE reach the branches only on
 their pin spines. The kit's DRC deck is run on every primitive at both ends of its parameter
-ranges by ``python -m sfg.primitives_drc`` in ``make test``, because signoff checks only library
-cells.
+ranges, and at the odd values next to those ends, by ``python -m sfg.primitives_drc`` in
+``make test``, because signoff checks only library cells.
 
 Rows in a block
 ---------------
@@ -129,8 +129,19 @@ sfg_dlhq_1        l_keeper    0.50 to 2.00 um     1.00 um
 
 The primitive PCells (sfg_prim_tg, sfg_prim_cginv, sfg_prim_c2, sfg_prim_c3 with wn 0.30 to
 0.74 um and wp 0.30 to 1.12 um, sfg_prim_keeper with w 0.30 to 0.74 um and l 0.13 to 2.00 um)
-are building blocks, not library cells.
+are building blocks, not library cells of the LEF and Liberty views. They are in the ``SFG``
+PCell library beside the cells, so they can be placed and re-parameterised in KLayout's editor.
 
-Widths are on the kit's 5 nm grid. The low and high ends of every range are built by
+Widths and lengths are on the kit's 5 nm grid, and every value of that grid within a range is
+allowed. A gate whose length is an odd multiple of 5 nm (0.535 um, say) reaches 5 nm further to
+the right of its slot centre than to the left, so that both its edges stay on the grid, and the
+row compiler spaces each neighbour from the side that faces it. The drawing layer refuses any box
+off the grid, so a parameter set that would give one fails with an error instead of a layout.
+
+The low and high ends of every range, and the odd multiples of each step next to them (0.305 and
+0.735 um for a width from 0.30 to 0.74 um, 1.44 and 4.32 um for the tap's width), are built by
 ``python -m sfg.variants`` and go through signoff's drc, abutment, lvs and lef checks in
-``make test``.
+``make test``. The primitives are run through the kit's DRC deck at the same four values by
+``python -m sfg.primitives_drc``. pytest builds every admitted value of every parameter of the
+inverter, the tap and the primitives, and the latch at the odd values next to its ends and at
+l_keeper = 0.535 and 1.005 um, where the first version came out off the grid.

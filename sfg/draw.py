@@ -22,6 +22,8 @@ class Canvas:
     def box(self, name, x0, y0, x1, y1):
         if x1 <= x0 or y1 <= y0:
             raise ValueError(f"empty {name} box ({x0}, {y0}; {x1}, {y1})")
+        if any(value % RULES["grid"] for value in (x0, y0, x1, y1)):
+            raise ValueError(f"{name} box ({x0}, {y0}; {x1}, {y1}) is off the {RULES['grid']} nm grid")
         s = self.scale
         self.cell.shapes(self.index(name)).insert(db.Box(round(x0 * s), round(y0 * s), round(x1 * s), round(y1 * s)))
 

@@ -9,6 +9,7 @@ if __package__ in (None, ""):
 import klayout.db as db
 
 from sfg.cells import CELLS
+from sfg.primitives import PRIMITIVES
 
 NAME = "SFG"
 
@@ -16,7 +17,7 @@ NAME = "SFG"
 class SfgLibrary(db.Library):
     def __init__(self):
         self.description = "snowfield-guard hardened cells for SG13G2"
-        for name, cls in CELLS.items():
+        for name, cls in (CELLS | PRIMITIVES).items():
             self.layout().register_pcell(name, cls())
         self.register(NAME)
 

@@ -40,6 +40,14 @@ class Param:
             raise ParameterError(f"{self.name} = {value:g} {self.unit} is not a multiple of {self.step:g} {self.unit}")
         return round(value * 1000)
 
+    def odd_near(self, end):
+        """The value next to one end ("low" or "high") that is an odd multiple of the step: the end itself where it is
+        one, else one step inside."""
+        steps = round(getattr(self, end) / self.step)
+        if steps % 2 == 0:
+            steps += 1 if end == "low" else -1
+        return round(steps * self.step, 6)
+
 
 class SfgCell(db.PCellDeclarationHelper):
     """A library cell: subclasses give NAME, PARAMS and draw(canvas, **nm)."""

@@ -1,4 +1,5 @@
-"""Runs the kit's DRC deck on every primitive PCell at both ends of its parameter ranges.
+"""Runs the kit's DRC deck on every primitive PCell at both ends of its parameter ranges, and at the odd multiples of
+each step next to them.
 
 python -m sfg.primitives_drc OUT_FOLDER. The primitives are no library cells, so signoff does not
 check them; this run does, with the kit's own run_drc.py, and fails on any marker or on a run
@@ -14,25 +15,26 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from .primitives import PRIMITIVES
+from .variants import ENDS, parameters
 
 TOP = "sfg_primitives"
 PITCH = 12_000  # nm between the rows of the test layout, beyond the reach of every rule
 
 
 def layout(path):
-    """Every primitive at its low and high parameters, one above the other; returns the cell names."""
+    """Every primitive at each end of ENDS, one above the other; returns the cell names."""
     whole = db.Layout()
     whole.dbu = 0.001
     top = whole.create_cell(TOP)
     names = []
     for number, (name, cls) in enumerate(sorted(PRIMITIVES.items())):
-        for end_number, end in enumerate(("low", "high")):
+        for end_number, end in enumerate(ENDS):
             part = db.Layout()
             part.dbu = 0.001
-            drawn = cls.build(part, **{param.name: getattr(param, end) for param in cls.PARAMS})
+            drawn = cls.build(part, **parameters(name, end, PRIMITIVES))
             copy = whole.create_cell(f"{name}_{end}")
             copy.copy_tree(drawn)
-            top.insert(db.CellInstArray(copy.cell_index(), db.Trans(0, (2 * number + end_number) * PITCH)))
+            top.insert(db.CellInstArray(copy.cell_index(), db.Trans(0, (len(ENDS) * number + end_number) * PITCH)))
             names.append(copy.name)
     whole.write(str(path))
     return names
@@ -77,7 +79,7 @@ def main(argv):
     found = run(argv[0])
     if found:
         sys.exit("primitives break the kit's rules: " + ", ".join(f"{rule} ({count})" for rule, count in sorted(found.items())))
-    print(f"primitives: no DRC marker on {len(PRIMITIVES)} PCells at both ends of their parameter ranges")
+    print(f"primitives: no DRC marker on {len(PRIMITIVES)} PCells at {', '.join(ENDS)} of their parameter ranges")
 
 
 if __name__ == "__main__":

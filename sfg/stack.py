@@ -46,7 +46,16 @@ class Slot:
 
     @property
     def half(self):
-        return self.length // 2 if self.kind == "gate" else RULES["Cnt.a"] // 2
+        """Reach left of the slot centre. A gate of odd length reaches one grid step further right, so both its edges
+        stay on the grid when the centre is."""
+        if self.kind != "gate":
+            return RULES["Cnt.a"] // 2
+        return self.length // 2 // RULES["grid"] * RULES["grid"]
+
+    @property
+    def reach(self):
+        """Reach right of the slot centre."""
+        return self.length - self.half if self.kind == "gate" else RULES["Cnt.a"] // 2
 
     def nets(self):
         return [net for net in (self.n, self.p) if net and net not in RAILS and net != THROUGH]
@@ -120,13 +129,11 @@ def place(slots):
             if slot.kind == before.kind == "tie":
                 raise StackError(f"tie bars at slots {index - 1} and {index} with no device between them")
             least = SLOT_PITCH
-            if before.kind == "gate" or slot.kind == "gate":
-                other = before if slot.kind == "gate" else slot
-                this = slot if slot.kind == "gate" else before
-                if other.kind == "contact":
-                    least = max(least, this.half + RULES["Cnt.f"] + RULES["Cnt.a"] // 2)
-                elif other.kind == "gate":
-                    least = max(least, this.half + RULES["Gat.b"] + other.half)
+            kinds = {before.kind, slot.kind}
+            if kinds == {"gate", "contact"}:
+                least = max(least, before.reach + RULES["Cnt.f"] + slot.half)
+            elif kinds == {"gate"}:
+                least = max(least, before.reach + RULES["Gat.b"] + slot.half)
             x = slots[index - 1].x + least
         for side in "np":
             if index in starts[side] and last_end[side] is not None:
@@ -328,7 +335,7 @@ def draw(canvas, slots, routes=None, width=None, labels=()):
     for index, slot in enumerate(slots):
         if slot.kind != "gate":
             continue
-        left, right = slot.x - slot.half, slot.x + slot.length - slot.half
+        left, right = slot.x - slot.half, slot.x + slot.reach
         n = geometry.activ("n", index) if slot.n else None
         p = geometry.activ("p", index) if slot.p else None
         for side, y in slot.pads.items():

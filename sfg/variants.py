@@ -1,7 +1,8 @@
-"""Every cell at the low and at the high end of all its parameters, with a schematic of the same sizes.
+"""Every cell at the low and at the high end of all its parameters, and at the odd multiples of each step next to
+those ends, with a schematic of the same sizes.
 
-python -m sfg.variants OUT_FOLDER writes OUT_FOLDER/{low,high}/{gds,lef,schematic}, which make test
-hands to signoff run for drc, abutment, lvs and lef.
+python -m sfg.variants OUT_FOLDER writes OUT_FOLDER/{low,high,odd_low,odd_high}/{gds,lef,schematic}, which make
+test hands to signoff run for drc, abutment, lvs and lef.
 """
 
 import pathlib
@@ -11,11 +12,18 @@ import sys
 from . import build, lef
 from .cells import CELLS
 
-ENDS = ("low", "high")
+ENDS = ("low", "high", "odd_low", "odd_high")
 
 
-def parameters(name, end):
-    return {param.name: getattr(param, end) for param in CELLS[name].PARAMS}
+def value(param, end):
+    """A parameter's value at an end of ENDS."""
+    if end.startswith("odd_"):
+        return param.odd_near(end[4:])
+    return getattr(param, end)
+
+
+def parameters(name, end, cells=CELLS):
+    return {param.name: value(param, end) for param in cells[name].PARAMS}
 
 
 def schematic(name, text, values):

@@ -31,7 +31,13 @@ def test_a_clean_report_gives_no_marker(tmp_path):
     assert primitives_drc.markers(tmp_path) == {}
 
 
-def test_the_layout_holds_every_primitive_at_both_ends(tmp_path):
+def test_the_layout_holds_every_primitive_at_both_ends_and_the_odd_values_next_to_them(tmp_path):
     names = primitives_drc.layout(tmp_path / "p.gds")
-    assert len(names) == 2 * len(primitives_drc.PRIMITIVES)
-    assert {name.rsplit("_", 1)[1] for name in names} == {"low", "high"}
+    assert len(names) == 4 * len(primitives_drc.PRIMITIVES)
+    for name in primitives_drc.PRIMITIVES:
+        assert {f"{name}_{end}" for end in ("low", "high", "odd_low", "odd_high")} <= set(names)
+    layout = db.Layout()
+    layout.read(str(tmp_path / "p.gds"))
+    keeper = layout.cell("sfg_prim_keeper_odd_high")
+    poly = db.Region(keeper.begin_shapes_rec(layout.layer(5, 0))) & db.Region(keeper.begin_shapes_rec(layout.layer(1, 0)))
+    assert {gate.bbox().width() for gate in poly.merged().each()} == {1995}

@@ -38,3 +38,10 @@ def test_lef_script_of_the_tap_has_only_supplies():
     script = lef.tcl("sfg_tap_1", "in.gds", "out.lef", 0.96)
     assert "CORE WELLTAP" in script
     assert "[llength $found] != 2" in script
+
+
+def test_variants_take_the_odd_values_next_to_each_end():
+    assert variants.ENDS == ("low", "high", "odd_low", "odd_high")
+    assert variants.parameters("sfg_dlhq_1", "odd_low") == {"wn_out": 0.305, "wp_out": 0.305, "l_keeper": 0.505}
+    assert variants.parameters("sfg_dlhq_1", "odd_high") == {"wn_out": 0.735, "wp_out": 1.115, "l_keeper": 1.995}
+    assert variants.parameters("sfg_tap_1", "odd_high") == {"width": 4.32}

@@ -19,8 +19,8 @@ Two commands do everything on a fresh machine of the project's kind, from the re
 
 | Command | What it does |
 |---|---|
-| `make` | creates `.venv` (klayout, numpy and pytest from `requirements.txt`), then builds into `build/`: GDS from the PCells (`build/gds`), LEF through Magic's `lef write` (`build/lef`), extracted netlists through `signoff extract` (`build/extracted`), Liberty at tt and ss from our own ngspice runs on those netlists (`build/lib`), Verilog models with specify delays from the Liberty (`build/verilog`), every cell at both ends of its parameter ranges (`build/variants`), and the routed block with its merged GDS (`build/block`) |
-| `make test` | runs pytest, the kit's DRC deck on every primitive PCell at both ends of its parameter ranges, signoff's drc, abutment, lvs and lef checks on the cells' parameter-range variants, then `signoff run signoff/sfg.toml` whole; it fails when any of them fails |
+| `make` | creates `.venv` (klayout, numpy and pytest from `requirements.txt`), then builds into `build/`: GDS from the PCells (`build/gds`), LEF through Magic's `lef write` (`build/lef`), extracted netlists through `signoff extract` (`build/extracted`), Liberty at tt and ss from our own ngspice runs on those netlists (`build/lib`), Verilog models with specify delays from the Liberty (`build/verilog`), every cell at both ends of its parameter ranges and at the odd multiples of each step next to them (`build/variants`), and the routed block with its merged GDS (`build/block`) |
+| `make test` | runs pytest, the kit's DRC deck on every primitive PCell at both ends of its parameter ranges and at the odd values next to them, signoff's drc, abutment, lvs and lef checks on the cells' parameter-range variants, then `signoff run signoff/sfg.toml` whole; it fails when any of them fails |
 
 `make views` copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `cells/`, where
 they are committed. signoff's rebuilt check compares the committed views with the built ones.
@@ -52,7 +52,10 @@ klayout -e -rm sfg/library.py
 ```
 
 The cells then appear under the library `SFG` in the cell browser and in the instance dialog,
-where every parameter can be changed. A parameter out of its range gives an error that names the
+where every parameter can be changed. The primitive stages are in the library too, beside the
+cells: `sfg_prim_tg` (transmission gate), `sfg_prim_cginv` (clocked inverter), `sfg_prim_c2` and
+`sfg_prim_c3` (inverting C-elements of two and three inputs) and `sfg_prim_keeper` (the weak
+long-channel keeper), each drawn alone on the row template with every terminal as a Metal1 pin. A parameter out of its range gives an error that names the
 parameter and its range, and no layout. From Python:
 
 ```python

@@ -36,6 +36,7 @@ build/lef/.done: build/gds/.done
 extract: build/extracted/.done
 build/extracted/.done: build/gds/.done $(SCHEMATICS) $(CONFIG)
 	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) sg13g2_dlhq_1
 	touch $@
 
 lib: build/lib/.done

@@ -14,7 +14,7 @@ download) is not in the table.
 Step in CI                             Wall (s)    Core-minutes  Budget (core-minutes)
 =====================================  ==========  ============  ====================
 GDS, LEF and extraction of all cells   6           0.1           5
-characterisation, two corners          148         15.1          35
+characterisation, two corners          225         23.0          35
 block place and route                  178         3.0           15
 block DRC and LVS (signoff's routed)   9           0.3           counted with the line above
 signoff run without the studies        45          1.5           25
@@ -25,7 +25,10 @@ kit DRC on the primitives, four
 values of each parameter               37          3.8           counted with the line above
 studies inside signoff run: retention
 and edge benches, two corners          275         13.3          25
-the keeper fault (with its clean run)  212         12.4          counted with the line above
+upset bench, two corners, with the
+kit latch                              113         6.7           counted with the line above
+the keeper and C3 faults (with their
+clean run of the spec group)           656         39.7          counted with the line above
 pytest                                 47          about 1.5     5
 =====================================  ==========  ============  ====================
 
@@ -49,3 +52,19 @@ took 316 s for ``make`` and 271 s for ``make test`` on the same machine; each ru
 two times in the closing line of its output. In that run signoff reported 8 s for the fault
 check against the 212 s of the run in the table; the reason for the difference was not looked
 into.
+
+The upset bench was measured with ``signoff sim signoff/sfg.toml upset`` (both corners at once)
+and the two faults with ``signoff run signoff/sfg.toml --only faults``, on 2026-12-20 on the
+same machine while other runs shared it. One struck slot of the first version's latch, 13.7 ns
+of transient with a write, a hold, a strike and a watch, costs 1.04 s of processor time at tt and
+1.08 s at ss. A corner strikes 184 slots, 110 of them at the top of the ladder, and the rest go
+down the ladder and bisect the nets and pairs that upset. The fault check reruns the whole spec
+group on a clean copy first, then the upset bench for the C3 fault and the retention bench for
+the keeper fault, so the upset bench runs three times in ``make test``.
+
+With the upset bench, the studies and faults come to about 60 core-minutes against the 25
+budgeted, and the whole of ``make`` and ``make test`` to an estimated 110 core-minutes, which is
+about 55 minutes on a 2-core machine. The first version's long slots (its late clock needs 6 ns to
+settle and its writes 2.5 ns) and its edge bench (161 steps of 7 ns in each direction) cause most
+of it. The clean-clone run of the commit before the upset bench took 680 s for ``make`` and 984 s
+for ``make test`` on the 8-core machine, with characterisation at 23.0 core-minutes.

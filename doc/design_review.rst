@@ -84,7 +84,12 @@ First review
      - serious
      - A ladder of charges with bisection only where a charge upsets, short windows from the
        hold state, and a row of its own (qs alone) for the fault.
-     - pending rows ``plan:study:upset`` and ``plan:fault:cut_c3_feedback``
+     - the upset bench ``study/upset.py`` strikes every net at 100 fC first and goes down the
+       ladder only where that upsets. On the first version it took 184 slots and about 3.3
+       core-minutes per corner, 1.04 s (tt) and 1.08 s (ss) per struck slot (``signoff sim
+       signoff/sfg.toml upset``, 2026-12-20, ``doc/upset.rst``). The fault cut_c3_feedback
+       (``tests/faults/cut_c3_feedback.patch``) replays the row dlhq_qs_snu alone, which the clean
+       latch meets at 100 fC at both corners. The measured cost is in ``doc/ci.rst``
    * - 8
      - Closed ptap and ntap rings around each cluster stop every gate from crossing, and leave
        three Metal1 tracks for the nets that must pass a cluster.
@@ -153,3 +158,61 @@ flip-flop and its benches exist.
        with D changing at the published setup time. The published setup time is lengthened, or
        the write hardened, until 100 fC passes.
      - ``review:second:3``
+
+Review of the second-version plan
+---------------------------------
+
+The plan was reviewed a third time after the first version of sfg_dlhq_1 was built and measured,
+by a reviewer who read the requirements and the revised plan and simulated nothing. Its five
+findings are numbered after the first review's ten.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - A D edge that splits the copies and settles to the new value after cg-inv1 has closed
+       leaves the state of a pair strike on <n1, n2>, which no hold-mode circuit may finish.
+     - serious
+     - Strong regeneration for a short window after the closing edge, and cg-inv1 closing after
+       the slowest settle that the D sweep finds, reported as a settle margin.
+     - pending rows ``sfg:spec:dlhq_edge``, ``sfg:spec:dlhq_settle_margin`` and
+       ``plan:weakness:dlhq_edge_window`` until the second version
+   * - 12
+     - The enable cell recirculating raw slave copies lets a slave <n1, n2> strike with DE = 0
+       write every master copy wrong.
+     - serious
+     - Recirculation through the same filters as the forward path, and that pair as a row of the
+       enable cell.
+     - pending row ``plan:cell:sfg_edfrbq_1``
+   * - 13
+     - Striking by stored value puts a pull-down into a PMOS stack's middle node at VDD, which no
+       junction collects and no model covers.
+     - serious
+     - The sense follows the junction: n+ drains pull down, p+ drains pull up, a net with both is
+       struck against its level, and a stack node only by the pulse its junction collects.
+     - the upset bench reads each net's junctions from the extracted netlist
+       (``study.upset.junctions`` and ``sense``), with tests on a net with both junctions and on
+       NMOS-only and PMOS-only stack nodes (``tests/test_upset.py``). In the run of
+       ``doc/upset.rst`` (2026-12-20) the first version's 20 stack nodes were each struck only
+       by their own junction's pulse, and none upset the latch at 100 fC
+   * - 14
+     - Striking every net of every flip-flop at five times around two edges overruns CI.
+     - serious
+     - In CI every net is struck in hold and only the write nets around the edges, with the cost
+       of one struck cycle measured on the latch first.
+     - the cost of one struck slot of the first version, 1.04 s (tt) and 1.08 s (ss) of
+       processor time with 13.7 ns slots, is in ``doc/ci.rst`` (``signoff sim`` of the upset
+       bench, 2026-12-20). The flip-flop's strikes are planned from it
+       (``plan:study:upset``)
+   * - 15
+     - The area goals need fewer devices than the stage table gives.
+     - serious
+     - A width budget with fewer devices and the kit's density. A goal that the layout misses
+       stays pending with its figure.
+     - pending rows ``sfg:goals:dlhq_area_x_kit`` and ``sfg:goals:dfrbq_area_x_kit``

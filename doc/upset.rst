@@ -1,0 +1,101 @@
+Upset study
+===========
+
+The upset bench (``study/upset.py``, the bench ``upset`` of ``signoff/sfg.toml``) strikes the
+extracted latch in hold and reports the least charge that upsets it. signoff runs it at tt and ss
+on the netlists of ``signoff extract``, both sfg_dlhq_1 and the kit's sg13g2_dlhq_1, which is
+struck at its two storage nodes as the unhardened reference.
+
+How the bench strikes
+---------------------
+
+A strike is a double-exponential current with a rise time constant of 0.1 ps and a fall time
+constant of 3 ps, as in the self-recoverability simulations of the DURI-FF paper
+(Dual-Interlocked-Storage-Cell-Based Double-Node-Upset Self-Recoverable Flip-Flop Design for
+Safety-Critical Applications, Section II). ngspice gets it as a PWL of 14 points sampled from the
+double exponential and scaled so that its trapezoids hold exactly the charge. Every sample is a
+breakpoint, so the solver steps on each corner of the pulse. Each run integrates the current
+through a 0 V source in series with the strike and fails if that differs from the nominal charge
+by more than 1%. A plain ``EXP`` source at the run's own step would under-deliver the 3 ps pulse.
+
+The sense of a strike follows the junction that collects the charge. An n+ drain pulls its node
+down and a p+ drain pulls it up. A net with both kinds of diffusion is struck against the level it
+holds, and a net with one kind only (the middle node of an NMOS or PMOS stack) gets only the pulse
+that its junction collects. The bench reads the kinds from the device lines of the extracted
+netlist, and the level of every net from a first run that strikes nothing.
+
+Each ngspice process serves one corner and one stored value, and its transient is cut into slots
+of 13.7 ns. A slot writes the latch with GATE high for 2.5 ns (longer than the 1.9 ns pulse that
+writes every copy at ss), closes it with D moving to the other level 0.5 ns later, waits 6 ns for
+the late cg-inv1 clock to settle, strikes, and judges 5 ns later. The next slot writes the latch
+again, so every strike starts from the same hold state, and a run fails if any storage node or Q
+is more than 10% of VDD from its rail just before its strike. The kit latch uses slots of 1 ns,
+2 ns and 3 ns.
+
+Every internal net (every net with a diffusion that is no pin, 43 in the first version) is struck
+alone at 100 fC first. A net that holds there is done. One that upsets goes down the ladder 50,
+20, 10, 5, 2 and 1 fC until a charge holds, and the bracket is then halved to 1 fC. The figure of
+a net is the highest charge that held below the least that upset, so a net that is upset by 100 fC
+but not by 99 fC reads 99 fC, and one that no charge of the ladder upsets reads 100 fC ("none" in
+the tables). A single strike upsets the latch if Q is wrong at the judgement or if any storage node
+(n1, n1a, n1b, n2, n2a, n2b, n3, n3b, qb, qs) is not back within 10% of its rail. A pair is struck
+with the same charge on both nodes at once and upsets the latch only if Q is wrong, since the paper
+claims tolerance and not recovery for pairs. The pairs are the paper's key pairs <n1, qs>,
+<n3, qs>, <qb, qs>, <n1, qb>, <n3, qb> and <n1, n2>, with <n1, n3>, <n2, n3>, <n1, n3b> and
+<n3b, qs>. The pair <n3b, qb>, which the paper admits is unprotected, is struck and reported as
+``dlhq_n3b_qb_qcrit_fc`` and gates nothing.
+
+After the pair <n1, n2> at 100 fC, one more run per stored value watches Q for 20 us, since the
+resilient cell then holds the new value while n3b and qb keep the old one.
+
+The bench prints these figures.
+
+==========================  ===============================================  ==============
+Figure                      Meaning                                          Row
+==========================  ===============================================  ==============
+``dlhq_snu_qcrit_fc``       least over every net struck alone, both values   dlhq_snu
+``dlhq_qs_qcrit_fc``        qs struck alone                                  dlhq_qs_snu
+``dlhq_dnu_qcrit_fc``       least over the pairs above                       dlhq_dnu
+``dlhq_n3b_qb_qcrit_fc``    the unprotected pair                             none
+``dlhq_n1_n2_safe_us``      how long Q stays right after <n1, n2>, at most   dlhq_n1_n2_safe
+                            the 20 us that are watched                       (stretch)
+``kit_dlhq_qcrit_fc``       sg13g2_dlhq_1, least over qint and qint_b        none
+==========================  ===============================================  ==============
+
+The bench's tests check the pulse's charge against the double exponential's area worked out by
+hand, the sense rule on a net with both junctions and on NMOS-only and PMOS-only stack nodes, the
+ladder and bisection on a net that is upset just under 100 fC and one that holds, and the strict
+reading of what ngspice prints. One critical charge, that of qint in sg13g2_dlhq_1 at tt storing 1,
+is checked against ngspice's own ``EXP`` source at a 0.2 ps step: the ``EXP`` strike must hold two
+thirds of the bench's figure and be upset by half again the least charge that upset.
+
+First version of sfg_dlhq_1
+---------------------------
+
+The figures below come from ``signoff sim signoff/sfg.toml upset`` on 2026-12-20, on the first
+version of the layout (commit 3691e12 with the bench). The table gives the highest charge in fC
+that held, with the nodes that were off their rails at the least charge that upset, or "none" where
+100 fC did not upset the latch.
+
+==========================  =========  =========  ==========================================
+Figure                      tt         ss         Set by
+==========================  =========  =========  ==========================================
+``dlhq_snu_qcrit_fc``       45 fC      37 fC      qb storing 0
+``dlhq_qs_qcrit_fc``        100 fC     100 fC     none up to 100 fC
+``dlhq_dnu_qcrit_fc``       32 fC      27 fC      <n1, qb> storing 0
+``dlhq_n3b_qb_qcrit_fc``    28 fC      23 fC      <n3b, qb>, storing 0 at tt and 1 at ss
+``dlhq_n1_n2_safe_us``      20 us      20 us      Q still right at the end of the watch
+``kit_dlhq_qcrit_fc``       6 fC       5 fC       qint storing 1
+==========================  =========  =========  ==========================================
+
+.. include:: upset_latch_v1.rst
+
+Only qb, struck alone while the latch stores 0, upsets the first version among the single strikes.
+The strike raises qb, the keeper from qb pulls n3b down before C3 has restored qb, and C3 then
+floats with qb and n3b both wrong. That is the weakness the second version's keeper removes. The
+pairs that fail all hold qb. <n1, qb> and <qb, qs> fail for the same reason as qb alone, and <n3,
+qb> fails only near 100 fC. The hardened latch holds six to seven times the kit latch's critical
+charge where it fails, and 100 fC on every other net.
+
+The bench costs 1.04 s (tt) and 1.08 s (ss) of processor time for each struck slot, 184 slots per
+corner, about 3.3 core-minutes per corner with the kit latch, on the development machine.

@@ -85,8 +85,8 @@ needs nothing of gdsfactory's routing or component library.
 | `cells/` | per cell, the schematic written as a SPICE netlist (never taken from the layout) and the generated Verilog model |
 | `lef/`, `lib/` | committed LEF and Liberty, each naming its generator |
 | `char/` | characterisation benches, the Liberty writer and the Verilog generator |
-| `study/` | the latch's pre-layout benches (`study/latch_prelayout`), and the retention and edge-consistency benches that signoff runs |
+| `study/` | the latch's pre-layout benches (`study/latch_prelayout`), and the benches that signoff runs: retention, edge consistency and upset injection (`study/upset.py`, which strikes our latch and the kit's sg13g2_dlhq_1) |
 | `flow/` | our OpenROAD-flow-scripts platform (`flow/platform`) and the demonstration block (`flow/block`) |
 | `signoff/` | `sfg.toml`, the locked `sfg.limits.toml` and the pending list |
 | `tests/` | pytest tests, `tests/cases` (our own inputs), `tests/fixtures` (files from elsewhere), `tests/faults` (planted-bug patches) |
-| `doc/` | `template.rst`, `design_review.rst`, `ci.rst` |
+| `doc/` | `template.rst`, `design_review.rst`, `ci.rst`, `upset.rst` (the upset study and its tables) |

@@ -1,5 +1,5 @@
 # snowfield-guard: every view of the library, built from source into build/.
-#   make          GDS, LEF, extracted netlists, Liberty, Verilog, the parameter-limit variants and the routed block
+#   make          GDS, LEF, extracted netlists, Liberty, the kit latch's figures, Verilog, the parameter-limit variants and the routed block
 #   make test     pytest, the kit's DRC on the primitives, signoff on the parameter-limit variants, then signoff run
 #   make views    copies the built LEF, Liberty and Verilog into lef/, lib/ and cells/ for commit
 
@@ -13,9 +13,9 @@ SCHEMATICS := $(wildcard cells/*.spice)
 CONFIG := signoff/sfg.toml
 ENDS := low high odd_low odd_high
 
-.PHONY: all gds lef extract lib verilog variants views test pytest primitives-drc signoff signoff-variants clean
+.PHONY: all gds lef extract lib kit verilog variants views test pytest primitives-drc signoff signoff-variants clean
 
-all: gds lef extract lib verilog variants block
+all: gds lef extract lib kit verilog variants block
 
 $(VENV): requirements.txt
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT must name the folder that holds ihp-sg13g2"; exit 1; }
@@ -42,6 +42,14 @@ build/extracted/.done: build/gds/.done $(SCHEMATICS) $(CONFIG)
 lib: build/lib/.done
 build/lib/.done: build/extracted/.done build/lef/.done $(CHAR_SOURCES)
 	$(PYTHON) -m char.run --out build/lib
+	touch $@
+
+# The kit's latch, characterised by the same benches for the comparison of study/kit.py; its LEF gives the area
+kit: build/kit/.done
+build/kit/.done: build/extracted/.done $(CHAR_SOURCES)
+	mkdir -p build/kit/lef
+	ln -sf "$$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef" build/kit/lef/sg13g2_dlhq_1.lef
+	$(PYTHON) -m char.run --cell sg13g2_dlhq_1 --lef build/kit/lef --out build/kit/lib --work build/kit/char
 	touch $@
 
 verilog: build/verilog/.done

@@ -30,7 +30,9 @@ TIMING_OHMS, LEAKAGE_OHMS = 0.05, 1
 # at the slow corner.
 PRELUDE_STEP = 5e-9
 QUICK = 50e-12  # the slew of those edges
-QUIET = 0.2e-6  # amperes from the supply at the start of a run's window, beyond which the cell is still settling
+QUIET = 0.2e-6  # amperes from the supply at the start or end of a run's window, beyond which the cell is still settling
+# The late clock of sfg_dlhq_1, extracted, still switches 4.5 ns after GATE falls at the slow corner.
+SETTLE_AFTER = 5e-9
 
 
 @dataclasses.dataclass(frozen=True)
@@ -60,9 +62,10 @@ class Trial:
 
     @property
     def end(self):
-        # Settling takes 2 ns plus 40 ps for each fF, which covers the inverter at the slow corner and the heaviest
-        # load; an output that has not settled by then fails the run.
-        return self.begin + LEAD + self.ramp + 2e-9 + 40 * self.load / 1e-12 * 1e-9
+        # Settling takes SETTLE_AFTER plus 40 ps for each fF, which covers the heaviest load and the late clock of
+        # sfg_dlhq_1 at the slow corner; an output that has not settled by then fails the run, and a supply that still
+        # draws current fails the energy.
+        return self.begin + LEAD + self.ramp + SETTLE_AFTER + 40 * self.load / 1e-12 * 1e-9
 
     @property
     def step(self):
@@ -195,6 +198,9 @@ def charges(path, trial):
     if abs(drawn := float(np.interp(trial.begin, time, data[:, 1]))) > QUIET:
         raise CharError(f"the supply still gives {drawn * 1e6:.3g} uA when the edge of {path.stem} is due, more than "
                         f"{QUIET * 1e6:g} uA, so the cell has not settled {PRELUDE_STEP * 1e9:g} ns after the edges before it")
+    if abs(drawn := float(np.interp(trial.end, time, data[:, 1]))) > QUIET:
+        raise CharError(f"the supply still gives {drawn * 1e6:.3g} uA at the end of {path.stem}, more than {QUIET * 1e6:g} uA, "
+                        f"so the cell has not settled {SETTLE_AFTER * 1e9:g} ns after the edge and its energy is unknown")
     found = {}
     for column, source in enumerate(names, 1):
         current = np.interp(times, time, data[:, column])

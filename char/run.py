@@ -81,12 +81,27 @@ def shown(folder):
     return str(folder.relative_to(spice.ROOT)) if folder.is_relative_to(spice.ROOT) else folder.name
 
 
-def record(path, corner, every, done, seconds):
-    """The figures in JSON, for reading and comparing by hand, with each constraint point's bracket and runs and
-    each task's processor seconds."""
+def fingerprints(netlists, chosen_cells):
+    """{cell: the fingerprint of its netlist's .subckt block}."""
+    found = {}
+    for cell in chosen_cells:
+        path = Path(netlists) / f"{cell.name}.spice"
+        found[cell.name] = spice.fingerprint(path.read_text(errors="replace"), cell.name)
+    return found
+
+
+def record(path, corner, every, done, seconds, netlists=None):
+    """The figures in JSON, for reading and comparing by hand, with each constraint point's bracket and runs,
+    each task's processor seconds, the corner, the grids of the tables, and the fingerprint of the netlist
+    characterised."""
     rows = {}
     for figures in every:
         rows[figures.cell.name] = {
+            "corner": {"name": corner.name, "vdd_v": corner.vdd, "temp_c": corner.temp},
+            "netlist_sha256": (netlists or {}).get(figures.cell.name),
+            "slews_s": list(measure.SLEWS),
+            "loads_f": list(measure.LOADS),
+            "constraint_slews_s": list(constraints.SLEWS),
             "processor_s": {kind: seconds[key] for key in seconds for at, name, kind in [key] if (at, name) == (corner.name, figures.cell.name)},
             "area_um2": figures.area,
             "leakage_w": dict(figures.leakage),
@@ -123,6 +138,7 @@ def main(argv=None):
         chosen_cells = [cells.cell(name) for name in args.cell] if args.cell else cells.listed()
         if missing := [cell.name for cell in chosen_cells if not (Path(args.netlists) / f"{cell.name}.spice").is_file()]:
             raise CharError("; ".join(f"no netlist for {name}: {Path(args.netlists) / name}.spice is missing" for name in missing))
+        characterised = fingerprints(args.netlists, chosen_cells)
         work = tasks(chosen_corners, chosen_cells)
         workers = most_workers(args.jobs, os.cpu_count() or 1, len(work))
         done, failed = {}, []
@@ -138,9 +154,11 @@ def main(argv=None):
                 done[corner.name, cell.name, kind] = found
         if failed:
             raise CharError("; ".join(sorted(failed)))
+        if changed := [name for name, now in fingerprints(args.netlists, chosen_cells).items() if now != characterised[name]]:
+            raise CharError(f"the netlist of {', '.join(changed)} changed while it was characterised")
         for corner in chosen_corners:
             every = [assemble(corner, cell, done, args.lef) for cell in chosen_cells]
-            record(Path(args.work) / corner.name / "figures.json", corner, every, done, seconds)
+            record(Path(args.work) / corner.name / "figures.json", corner, every, done, seconds, characterised)
             path = liberty.write(corner, every, args.out, shown(args.netlists))
             print(f"wrote {path}")
     except CharError as error:

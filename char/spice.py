@@ -5,6 +5,7 @@ exactly what we characterised. Every figure that a deck asks for must come back 
 raises an error that names the measurement.
 """
 
+import hashlib
 import math
 import os
 import re
@@ -69,6 +70,19 @@ def subcircuit_ports(text, name):
     if not match:
         raise CharError(f"the netlist holds no .subckt {name}")
     return [word for word in match[1].replace("\n+", " ").split() if "=" not in word]
+
+
+def fingerprint(text, name):
+    """The SHA-256 of the .subckt name block of a netlist, from its .subckt line to its .ends, trailing blanks dropped.
+
+    The block alone is hashed, so that the same cell reads the same inside another file, as in a sign-off bench's
+    netlist of several cells.
+    """
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}(?=\s).*?^\.ends\b[^\n]*", text)
+    if not match:
+        raise CharError(f"the netlist holds no .subckt {name} that ends")
+    lines = [line.rstrip() for line in match[0].replace("\r\n", "\n").split("\n")]
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
 
 
 def prepared(source, name, folder, ohms):

@@ -14,7 +14,8 @@ download) is not in the table.
 Step in CI                             Wall (s)    Core-minutes  Budget (core-minutes)
 =====================================  ==========  ============  ====================
 GDS, LEF and extraction of all cells   6           0.1           5
-characterisation, two corners          225         23.0          35
+characterisation, two corners          244         18.2          35
+the kit latch's characterisation       26          2.5           counted with the line above
 block place and route                  178         3.0           15
 block DRC and LVS (signoff's routed)   9           0.3           counted with the line above
 signoff run without the studies        45          1.5           25
@@ -27,6 +28,7 @@ studies inside signoff run: retention
 and edge benches, two corners          275         13.3          25
 upset bench, two corners, with the
 kit latch                              113         6.7           counted with the line above
+kit and spacing benches                2           under 0.1     counted with the line above
 the keeper and C3 faults (with their
 clean run of the spec group)           656         39.7          counted with the line above
 pytest                                 47          about 1.5     5
@@ -68,3 +70,9 @@ about 55 minutes on a 2-core machine. The first version's long slots (its late c
 settle and its writes 2.5 ns) and its edge bench (161 steps of 7 ns in each direction) cause most
 of it. The clean-clone run of the commit before the upset bench took 680 s for ``make`` and 984 s
 for ``make test`` on the 8-core machine, with characterisation at 23.0 core-minutes.
+
+The comparison with the kit latch added its characterisation to ``make`` (``char.run --cell
+sg13g2_dlhq_1``, 2.46 core-minutes on 8 workers), and the library's characterisation was measured
+again in the same ``make`` on 2026-12-20 at 18.2 core-minutes, after its energy runs were
+lengthened to 5 ns after each edge. The kit bench only reads the figures that ``make`` recorded,
+and the spacing bench extracts one layout, so both take seconds.

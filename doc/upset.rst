@@ -99,3 +99,40 @@ charge where it fails, and 100 fC on every other net.
 
 The bench costs 1.04 s (tt) and 1.08 s (ss) of processor time for each struck slot, 184 slots per
 corner, about 3.3 core-minutes per corner with the kit latch, on the development machine.
+
+Node spacing
+------------
+
+Charge sharing strikes two nodes at once only where their diffusions lie close together, so the
+spacing bench (``study/spacing.py``, the bench ``spacing``) measures, for each pair, the least
+distance between the source and drain diffusions of the two nets in the layout. It extracts the
+MOS devices and nets of the cell's GDS with klayout.db, matches them to the schematic so that every
+net takes its schematic name, and takes the least edge-to-edge distance between the two nets'
+diffusion shapes. Its names are checked against the netlist that signoff extracts, and a pair
+whose net the match can't name fails the bench. The unprotected pair <n3b, qb> must be at least
+2 um apart (row dlhq_spacing), with 5 um as the goal (dlhq_spacing_goal). Its tests measure two
+nets drawn 1.99 um and 2.01 um apart, and on the latch it agrees with the diffusion boxes that the
+row compiler places, pair for pair.
+
+The distances below are those of the first version, from ``python -m study.spacing`` on
+2026-12-20 (commit 4e8a118), beside the critical charges of the table above at ss, storing 0 and
+storing 1.
+
+=============  =============  ======================================
+Pair           Distance (um)  Critical charge at ss (fC)
+=============  =============  ======================================
+<n3b, qb>      33.66          25 and 23 (unprotected, not gated)
+<n1, qs>       18.25          none up to 100
+<n3, qs>       12.64          none up to 100
+<qb, qs>       5.26           45, and none up to 100
+<n1, qb>       27.37          27 and 36
+<n3, qb>       21.76          80, and none up to 100
+<n1, n2>       9.70           none up to 100
+<n1, n3>       5.12           none up to 100
+<n2, n3>       4.09           none up to 100
+<n1, n3b>      2.43           none up to 100
+<n3b, qs>      24.54          none up to 100
+=============  =============  ======================================
+
+The first version places the n3b cluster and the qb cluster at the two ends of the cell, 33.7 um
+apart. Its closest pairs (<n1, n3b>, <n2, n3>, <n1, n3>) are pairs that the latch tolerates.

@@ -65,12 +65,26 @@ def test_supply_still_moving_at_the_start_fails(tmp_path, share, settled):
     cell = cells.cell("sfg_inv_1")
     trial = measure.Trial(next(arc for arc in cells.arcs(cell) if arc.output_edge == 0), 0.1e-9, 0.01e-12)
     drawn = -measure.QUIET * share
-    rows = [(0.0, drawn, 0.0, 0.0), (trial.event, drawn, 0.0, 0.0), (trial.end + 1e-12, drawn, 0.0, 0.0)]
+    rows = [(0.0, drawn, 0.0, 0.0), (trial.event, drawn, 0.0, 0.0), (trial.end + 1e-12, drawn * settled, 0.0, 0.0)]
     path = write_currents(tmp_path / "currents0.txt", rows)
     if settled:
         assert measure.charges(path, trial)["vdd"] == pytest.approx(0, abs=1e-24)
     else:
         with pytest.raises(CharError, match="has not settled"):
+            measure.charges(path, trial)
+
+
+@pytest.mark.parametrize("share, settled", [(0.999, True), (1.001, False)])
+def test_supply_still_moving_at_the_end_fails(tmp_path, share, settled):
+    cell = cells.cell("sfg_inv_1")
+    trial = measure.Trial(next(arc for arc in cells.arcs(cell) if arc.output_edge == 0), 0.1e-9, 0.01e-12)
+    drawn = -measure.QUIET * share
+    rows = [(0.0, 0.0, 0.0, 0.0), (trial.event, 0.0, 0.0, 0.0), (trial.end - 0.1e-9, drawn, 0.0, 0.0), (trial.end + 1e-12, drawn, 0.0, 0.0)]
+    path = write_currents(tmp_path / "currents0.txt", rows)
+    if settled:
+        measure.charges(path, trial)
+    else:
+        with pytest.raises(CharError, match="energy is unknown"):
             measure.charges(path, trial)
 
 

@@ -19,7 +19,7 @@ Two commands do everything on a fresh machine of the project's kind, from the re
 
 | Command | What it does |
 |---|---|
-| `make` | creates `.venv` (klayout, numpy and pytest from `requirements.txt`), then builds into `build/`: GDS from the PCells (`build/gds`), LEF through Magic's `lef write` (`build/lef`), extracted netlists through `signoff extract` (`build/extracted`), Liberty at tt and ss from our own ngspice runs on those netlists (`build/lib`), Verilog models with specify delays from the Liberty (`build/verilog`), every cell at both ends of its parameter ranges and at the odd multiples of each step next to them (`build/variants`), and the routed block with its merged GDS (`build/block`) |
+| `make` | creates `.venv` (klayout, numpy and pytest from `requirements.txt`), then builds into `build/`: GDS from the PCells (`build/gds`), LEF through Magic's `lef write` (`build/lef`), extracted netlists through `signoff extract` (`build/extracted`), Liberty at tt and ss from our own ngspice runs on those netlists (`build/lib`), the kit's sg13g2_dlhq_1 extracted and characterised the same way for the comparison (`build/kit`), Verilog models with specify delays from the Liberty (`build/verilog`), every cell at both ends of its parameter ranges and at the odd multiples of each step next to them (`build/variants`), and the routed block with its merged GDS (`build/block`) |
 | `make test` | runs pytest, the kit's DRC deck on every primitive PCell at both ends of its parameter ranges and at the odd values next to them, signoff's drc, abutment, lvs and lef checks on the cells' parameter-range variants, then `signoff run signoff/sfg.toml` whole; it fails when any of them fails |
 
 `make views` copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `cells/`, where
@@ -85,8 +85,8 @@ needs nothing of gdsfactory's routing or component library.
 | `cells/` | per cell, the schematic written as a SPICE netlist (never taken from the layout) and the generated Verilog model |
 | `lef/`, `lib/` | committed LEF and Liberty, each naming its generator |
 | `char/` | characterisation benches, the Liberty writer and the Verilog generator |
-| `study/` | the latch's pre-layout benches (`study/latch_prelayout`), and the benches that signoff runs: retention, edge consistency and upset injection (`study/upset.py`, which strikes our latch and the kit's sg13g2_dlhq_1) |
+| `study/` | the latch's pre-layout benches (`study/latch_prelayout`), and the benches that signoff runs: retention, edge consistency, upset injection (`study/upset.py`, which strikes our latch and the kit's sg13g2_dlhq_1), node spacing from the layout (`study/spacing.py`) and the comparison with sg13g2_dlhq_1 (`study/kit.py`) |
 | `flow/` | our OpenROAD-flow-scripts platform (`flow/platform`) and the demonstration block (`flow/block`) |
 | `signoff/` | `sfg.toml`, the locked `sfg.limits.toml` and the pending list |
 | `tests/` | pytest tests, `tests/cases` (our own inputs), `tests/fixtures` (files from elsewhere), `tests/faults` (planted-bug patches) |
-| `doc/` | `template.rst`, `design_review.rst`, `ci.rst`, `upset.rst` (the upset study and its tables) |
+| `doc/` | `template.rst`, `design_review.rst`, `ci.rst`, `upset.rst` (the upset study, its tables and the node spacing), `kit.rst` (the comparison with the kit latch) |

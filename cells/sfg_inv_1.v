@@ -9,8 +9,8 @@ module sfg_inv_1 (Y, A);
 
   specify
     // cell_rise and cell_fall at input slew 0.1 ns and load 0.01 pF
-    specparam rise_A_Y = 0.079719;
-    specparam fall_A_Y = 0.0741872;
+    specparam rise_A_Y = 0.0797189;
+    specparam fall_A_Y = 0.0741871;
     (A => Y) = (rise_A_Y, fall_A_Y);
   endspecify
 endmodule

@@ -24,7 +24,10 @@ PUSHOUT = 0.1  # of the reference's delay: an output that switches later than th
 GLITCH = 0.1  # of the supply, beyond the reference's own: an output that must stand and strays further has failed
 ENDED = 0.1  # of the supply: an output that ends further from its level has failed
 FAR = 1e-9  # the reference's offset beyond the first window
-SETTLE = 1e-9  # after the last edge of a run
+# After the last edge of a run: sfg_dlhq_1 drives qs from qb again only when its late clock closes, 3.4 ns after GATE
+# falls at ss, so a capture that the resilient cell loses shows on Q only then. With D rising 680 ps ahead of the GATE
+# fall at ss, Q turned back 3.81 ns after the fall (tests/test_dlhq_long_runs.py's deck, 2026-12-20); 3.5 ns missed that.
+SETTLE = 6e-9
 FIRST_WINDOW = {"setup": (0.0, 0.4e-9), "hold": (0.0, 0.4e-9), "pulse": (0.4e-9, 0.4e-9)}  # centre, half-width
 # The window around the neighbouring point's result: 20 ps, and a quarter of the change in the longer ramp.
 NEAR, NEAR_SHARE = 20e-12, 0.25

@@ -26,13 +26,13 @@ HELD = 0.1  # of the supply, for an output in a leakage state
 TIMING_OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-10"
 LEAKAGE_OPTIONS = "klu abstol=1e-9 vntol=1e-5 itl1=1000"
 TIMING_OHMS, LEAKAGE_OHMS = 0.05, 1
-# Between the vectors that lead up to an edge: the late clock of sfg_dlhq_1, extracted, settles 4.5 ns after GATE falls
-# at the slow corner.
-PRELUDE_STEP = 5e-9
+# Between the vectors that lead up to an edge: the late clock of sfg_dlhq_1, extracted, ramps down slowly after GATE
+# falls and leaves the supply quiet about 6.5 ns later at the slow corner.
+PRELUDE_STEP = 7e-9
 QUICK = 50e-12  # the slew of those edges
 QUIET = 0.2e-6  # amperes from the supply at the start or end of a run's window, beyond which the cell is still settling
-# The late clock of sfg_dlhq_1, extracted, still switches 4.5 ns after GATE falls at the slow corner.
-SETTLE_AFTER = 5e-9
+# The late clock of sfg_dlhq_1 still ramps 5 ns after GATE falls at the slow corner.
+SETTLE_AFTER = 7e-9
 
 
 @dataclasses.dataclass(frozen=True)

@@ -230,9 +230,28 @@ _ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) abort
 _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 
+_GMIN = re.compile(r"^\s*warning: (dynamic |true )?gmin stepping failed", re.I)
+_SOURCE_DONE = re.compile(r"^\s*note: source stepping completed", re.I)
+
+
 def errors(text):
-    """The lines that make a log worthless, other than failed measures."""
-    return [line.strip()[:200] for line in text.split("\n") if _ERROR.search(line) and not _FAILED.match(line)]
+    """The lines that make a log worthless, other than failed measures.
+
+    ngspice falls back from gmin stepping to source stepping for an operating point; a gmin failure that source
+    stepping then mends, before the next gmin attempt, leaves a sound operating point and is no error.
+    """
+    lines = text.split("\n")
+    mended = set()
+    for number, line in enumerate(lines):
+        if _GMIN.match(line):
+            for later in lines[number + 1:]:
+                if _SOURCE_DONE.match(later):
+                    mended.add(number)
+                    break
+                if _GMIN.match(later) is None and "starting dynamic gmin" in later.lower():
+                    break
+    return [line.strip()[:200] for number, line in enumerate(lines)
+            if _ERROR.search(line) and not _FAILED.match(line) and number not in mended]
 
 
 def read(text, wanted, log=None):

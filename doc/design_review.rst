@@ -28,12 +28,15 @@ First review
      - A weak long-channel keeper from qb to n3b makes the hold state static. A DC retention
        bench holds every storage node within 10% of its rail at each corner, and strikes start
        from the hold state's operating point.
-     - the keeper is in sfg_dlhq_1 (0.30/1.0 um). Row dlhq_retention, bench ``study/retention.py``
-       on the extracted netlist: the worst storage node is 0.0042% of VDD from its rail at ss.
-       The fault drop_n3b_keeper (``tests/faults/drop_n3b_keeper.patch``) fails that row with
-       62% at ss and 12% at tt. ``tests/test_retention.py`` compares n3b's offset with the keeper's
-       conductance against the leakage it beats, by hand (within 10% at ss). All from
-       ``signoff run`` on 2026-12-20; ``sfg:spec:dfrbq_retention`` stands until the flip-flop
+     - the keeper is in sfg_dlhq_1: in the first version from qb (0.30/1.0 um), in the second
+       an inverting C-element of n3 and qb behind long devices (0.30 and 0.46 by 1.0 um) that the
+       late clock turns on in hold. Row dlhq_retention, bench ``study/retention.py`` on the
+       extracted netlist: the worst storage node is 0.0042% of VDD from its rail at ss in the
+       first version and 0.0007% in the second (``signoff sim`` of the retention bench,
+       2026-12-20). The fault drop_n3b_keeper (``tests/faults/drop_n3b_keeper.patch``), redrawn
+       for the second version, must fail that row (``signoff run``). ``tests/test_retention.py``
+       compares n3b's offset with the keeper's conductance against the leakage it beats, by
+       hand. ``sfg:spec:dfrbq_retention`` stands until the flip-flop
    * - 2
      - All three slave write paths take master qs, so one strike on master qs near the falling
        edge closes every slave copy wrong, and the shared node slows CLK to Q.
@@ -63,12 +66,14 @@ First review
      - The branch-3 clock closes cg-inv1 later than TG1 and TG2 by more than the CE_A plus
        cg-inv1 delay at every corner. A bench sweeps D, RESET_B and SET_B across the edge in 5 ps
        steps and counts the steps after which the copies disagree.
-     - in sfg_dlhq_1 cg-inv1's clock has a slow-rise and a slow-fall stage of four devices in
-       series; the pre-layout benches measured cg-inv1 closing 185 ps (tt) and 329 ps (ss) beyond
-       the CE_A plus cg-inv1 delay. Row dlhq_edge, bench ``study/edge.py`` on the extracted
-       netlist in ``signoff run`` on 2026-12-20, still finds 6 (tt) and 13 (ss) D-edge steps after
-       which the copies disagree 5 ns after the GATE fall, so the row is a listed miss
-       (``sfg:spec:dlhq_edge``, ``plan:weakness:dlhq_edge_window``)
+     - in the first version cg-inv1's clock had a slow-rise and a slow-fall stage of four devices
+       in series, and row dlhq_edge (bench ``study/edge.py`` on the extracted netlist, ``signoff
+       run`` on 2026-12-20) found 6 (tt) and 13 (ss) D-edge steps after which the copies disagree
+       5 ns after the GATE fall. In the second version cg-inv1 closes 1.87 ns (tt) after the GATE
+       fall through the late clock g3d, and the same bench finds 0 steps at tt and 2 at ss
+       (``signoff sim signoff/sfg.toml edge``, 2026-12-20), so the row is a listed miss
+       (``sfg:spec:dlhq_edge``, ``plan:weakness:dlhq_edge_window``). The RESET_B and SET_B
+       release waits for the flip-flops (``sfg:spec:dfrbq_edge``)
    * - 6
      - Forty constraint tables over five sequential cells and two corners by plain bisection are
        2 to 7 core-hours, past CI's time on 2 cores.
@@ -181,8 +186,16 @@ findings are numbered after the first review's ten.
      - serious
      - Strong regeneration for a short window after the closing edge, and cg-inv1 closing after
        the slowest settle that the D sweep finds, reported as a settle margin.
-     - pending rows ``sfg:spec:dlhq_edge``, ``sfg:spec:dlhq_settle_margin`` and
-       ``plan:weakness:dlhq_edge_window`` until the second version
+     - the second version bridges CE_A and CE_B while the late clock is high, so n1 and n3 are a
+       cross-coupled pair in the window. The edge bench bisects each split boundary ten times
+       and reports the settle margin (``signoff sim signoff/sfg.toml edge``, 2026-12-20): -2557 ps
+       at tt, where n3 and n3b settle 4.4 ns after the GATE fall and cg-inv1 closes at 1.87 ns,
+       and no figure at ss, where 5 and 6 of the 10 bisection runs are still off their rails 5 ns
+       after the GATE fall. The regeneration time constant that the bench's settle times give at
+       ss (272 and 433 ps) is held against 433 ps worked out by hand from the transconductance of
+       CE_A and CE_B and the extracted capacitance of n1 and n3 (``tests/test_regeneration.py``).
+       The finding is not fixed: pending rows ``sfg:spec:dlhq_settle_margin``,
+       ``sfg:spec:dlhq_edge`` and ``plan:weakness:dlhq_edge_window``
    * - 12
      - The enable cell recirculating raw slave copies lets a slave <n1, n2> strike with DE = 0
        write every master copy wrong.
@@ -200,7 +213,9 @@ findings are numbered after the first review's ten.
        (``study.upset.junctions`` and ``sense``), with tests on a net with both junctions and on
        NMOS-only and PMOS-only stack nodes (``tests/test_upset.py``). In the run of
        ``doc/upset.rst`` (2026-12-20) the first version's 20 stack nodes were each struck only
-       by their own junction's pulse, and none upset the latch at 100 fC
+       by their own junction's pulse, and none upset the latch at 100 fC; in the run of the
+       second version (``signoff sim`` of the upset bench, 2026-12-20) none of its 42 internal
+       nets, stack nodes included, upset it at 100 fC at tt or ss
    * - 14
      - Striking every net of every flip-flop at five times around two edges overruns CI.
      - serious
@@ -215,4 +230,100 @@ findings are numbered after the first review's ten.
      - serious
      - A width budget with fewer devices and the kit's density. A goal that the layout misses
        stays pending with its figure.
-     - pending rows ``sfg:goals:dlhq_area_x_kit`` and ``sfg:goals:dfrbq_area_x_kit``
+     - the second version has 74 devices against the first's 78 and is as wide, 102 sites
+       against the 63 of the budget: 246.76 um2, 8.0 times sg13g2_dlhq_1 (``make`` and the kit
+       bench, 2026-12-20). Pending rows ``sfg:goals:dlhq_area_x_kit`` and
+       ``sfg:goals:dfrbq_area_x_kit``
+
+Review of the second-version latch
+----------------------------------
+
+Before the second version was laid out, a fourth reviewer who had no part in the design got the
+requirements (the issue, "The hardened latch" of the architecture, findings 11, 13 and 15) and
+the revised design, and hunted faults with its own ngspice benches on the hand-written schematic
+(no wiring capacitance, 10 fF on Q, 100 ps slews, double-exponential strikes with the sense of
+the junction), stopping at five. The design changed while it worked: it was briefed on a version
+of 68 devices whose keeper had its long devices at the rails, and it reran findings 16 to 18 on
+a version of 66 devices. The figures below are its own, from those schematics; the column
+"Covered by" names our runs on the extracted layout of the version that was built (74
+devices). It has the keeper's long devices next to n3b (finding 18's fix), a late clock of one
+slow stage and two inverters whose long gate hangs on an inverter of GATE of its own, and
+cg-inv2 behind two more devices on g3b and GATE, so that it is off from the moment GATE rises.
+The last two came after the review: on the extracted layout, the long gate on g3b and cg-inv2
+fighting TG3 until the late clock rose made GATE to Q 2.8 times the kit latch's at tt and 3.8
+times at ss (kit bench, 2026-12-20).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - From the GATE fall to the late close (g3ab through mid-rail 1.55 to 1.61 ns after GATE at
+       tt, 2.69 to 2.79 ns at ss), n1 and n3 are a plain cross-coupled pair through the bridged
+       CE_A and CE_B, CE_C copies n1 to n2 and cg-inv1 is still open, so one node decides every
+       copy. A strike 0.3 ns after the GATE fall flips every storage node and Q from 10.2 fC
+       (tt) and 9.4 fC (ss) on n1 and 16.4 fC (tt) and 14.1 fC (ss) on n3; 10 ns after the edge
+       both hold 100 fC.
+     - serious
+     - Proposed: a window no longer than the slowest settle time that the edge bench finds plus
+       the margin, and regeneration through a vote of three copies rather than a two-node pair,
+       which needs its own study. Not done in this version: the architecture sizes the late
+       close to the slowest settle time at ss, and the edge bench finds settle times longer
+       than the window already (``doc/upset.rst``).
+     - the upset bench strikes n1 and n3 alone 0.6 ns after the GATE fall
+       (``dlhq_window_qcrit_fc``, ``signoff sim`` of the upset bench, 2026-12-20): n1 holds
+       30 fC at ss and 33 fC at tt, n3 47 and 52 fC, and above that every copy and Q flip.
+       Pending row ``plan:weakness:dlhq_late_window``
+   * - 17
+     - g3a has no restoring driver once GATE has fallen (its PMOS is off and its NMOS is the slow
+       pull-down), so a pull-down strike on g3a closes cg-inv1 at once, while the n3 to n3b to qb
+       chain is still settling after a D edge inside the setup time. At tt, with D rising 250 ps
+       before the GATE fall, 30 fC on g3a at GATE + 0 or + 50 ps leaves n1, n2 and n3 new and
+       n3b, qb, qs and Q old, with n3b floating.
+     - serious
+     - Proposed: enable cg-inv1 through two parallel devices on two independent late nets, and
+       size CE_A, cg-inv1 and C3 so that qb settles before the GATE fall at the published setup
+       time. Not done in this version.
+     - no run of ours yet; our published setup time (568 ps at tt, 823 ps at ss) is longer
+       than the reviewer's 250 ps, and the case must be run there. Pending row
+       ``plan:weakness:dlhq_late_clock_strike``
+   * - 18
+     - With the keeper's long devices at the rails, the pair <n3, qb> storing 0 upsets the latch
+       from 32.8 fC at tt and 85.9 fC at ss: n3b is pulled to 0.5 V, n3 recovers and turns the
+       keeper off, and n3b stays near 0.47 V, so C3 can't restore qb.
+     - serious
+     - The long devices next to n3b and the n3 devices at the rails (the reviewer's proposal,
+       and the change that our pre-layout study had made after its own <n3, qb> run upset the
+       latch at 19 fC).
+     - the pair <n3, qb> in the upset bench on the extracted second version: none up to
+       100 fC at either stored value, at tt and ss (``signoff sim`` of the upset bench,
+       2026-12-20); row dlhq_dnu is met at 100 fC
+   * - 19
+     - cg-inv2 opens only at the late close, so qs is held by charge until then. A strike on qs
+       0.3 ns after the GATE fall leaves Q wrong for 1.54 ns (tt) and 2.86 ns (ss), where the
+       first version recovered in 0.2 to 0.3 ns; and a D edge in a band before the closing edge
+       (160 to 200 ps rising at tt) passes TG3 to Q, while the resilient cell keeps the old
+       value, so Q pulses for 1.3 to 3.1 ns.
+     - minor
+     - Proposed: drive cg-inv2 from the branch-3 clock once qb settles within the setup time,
+       and make every setup and edge bench watch Q past the late close.
+     - char/'s setup search judges Q 6 ns after the last edge, past the late close, so the
+       published setup time (568 ps at tt, 823 ps at ss, ``make``, 2026-12-20) excludes the band.
+       At 3.5 ns it had missed a turn of Q 3.81 ns after the GATE fall at ss;
+       ``tests/test_dlhq_long_runs.py`` holds the table at one point against a 12 ns run. The edge
+       bench judges 5 ns
+       after the GATE fall, past the late close. Pending row ``plan:weakness:dlhq_qs_window``
+   * - 20
+     - Reasoned only: the flip-flop's master needs a late stage of its own, the master's window
+       falls on the slave's capture, a clock phase shorter than the window never reaches the
+       hardened hold, and with one clock pair per branch slave TG3 and master TG3 are switched by
+       the same two nets, so both are open from the CLK fall until g3b rises.
+     - serious
+     - A late stage per latch in the flip-flop's budget, a short window, an extra inverter pair
+       before master TG3, and flip-flop benches that strike the master up to its late close.
+     - pending row ``review:latch:20`` until sfg_dfrbq_1 is built

@@ -44,8 +44,183 @@ Figures
    * - area
      - ours from ``lef/sfg_dlhq_1.lef``, the kit's from its standard cell LEF
 
-Results
--------
+Results: second version
+-----------------------
+
+The figures below come from ``make`` and ``signoff sim signoff/sfg.toml kit --corner tt`` and
+``--corner ss`` on 2026-12-20, on the second version of sfg_dlhq_1 (74 devices, the commit that
+brought it). The first version's figures follow in the next section for comparison.
+
+char/'s setup and pulse-width searches watch Q 6 ns after the last edge. With the 3.5 ns that they
+watched before, the ss setup came to 763.4 ps and the ss pulse to 753.8 ps: with D rising 680 ps
+ahead of the GATE fall at ss, Q took the new level through TG3 and turned back 3.81 ns after the
+fall, when the late clock closed and cg-inv2 drove qs from the old qb
+(``tests/test_dlhq_long_runs.py`` holds the table at one point against a 12 ns run). The tt figures
+did not change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 10 9 10 10 9 9
+
+   * - Figure
+     - tt ours
+     - tt kit
+     - tt ratio
+     - ss ours
+     - ss kit
+     - ss ratio
+     - Row
+   * - worst setup time (ps)
+     - 567.7
+     - 174.4
+     - 3.26
+     - 822.9
+     - 247.8
+     - 3.32
+     - at most 3.0
+   * - least GATE pulse (ps)
+     - 521.6
+     - 331.3
+     - 1.57
+     - 765.4
+     - 361.2
+     - 2.12
+     - at most 3.0
+   * - D capacitance (fF)
+     - 16.30
+     - 2.68
+     -
+     - 16.06
+     - 2.60
+     -
+     -
+   * - GATE capacitance (fF)
+     - 32.87
+     - 2.91
+     - 11.31
+     - 32.59
+     - 2.80
+     - 11.63
+     - at most 3.0 (larger pin)
+   * - GATE to Q, Q rising (ps)
+     - 210.1
+     - 220.9
+     -
+     - 330.8
+     - 333.7
+     -
+     -
+   * - GATE to Q, Q falling (ps)
+     - 302.2
+     - 231.3
+     -
+     - 473.8
+     - 352.5
+     -
+     -
+   * - GATE to Q, slower (ps)
+     - 302.2
+     - 231.3
+     - 1.31
+     - 473.8
+     - 352.5
+     - 1.34
+     - at most 1.5
+   * - D to Q, Q rising (ps)
+     - 216.6
+     - 236.8
+     -
+     - 339.4
+     - 358.5
+     -
+     -
+   * - D to Q, Q falling (ps)
+     - 220.0
+     - 211.9
+     -
+     - 335.0
+     - 322.1
+     -
+     -
+   * - D to Q, slower (ps)
+     - 220.0
+     - 236.8
+     - 0.93
+     - 339.4
+     - 358.5
+     - 0.95
+     - at most 1.2
+   * - energy per GATE cycle (fJ)
+     - 321.2
+     - 37.2
+     - 8.63
+     - 257.9
+     - 30.2
+     - 8.54
+     -
+   * - leakage, D = 0, Q = 0 (nW)
+     - 1.841
+     - 0.321
+     - 5.74
+     - 2.932
+     - 1.628
+     - 1.80
+     -
+   * - leakage, D = 0, Q = 1 (nW)
+     - 2.145
+     - 0.304
+     - 7.05
+     - 4.083
+     - 1.370
+     - 2.98
+     -
+   * - leakage, D = 1, Q = 0 (nW)
+     - 2.085
+     - 0.383
+     - 5.44
+     - 4.864
+     - 2.103
+     - 2.31
+     -
+   * - leakage, D = 1, Q = 1 (nW)
+     - 2.085
+     - 0.315
+     - 6.61
+     - 4.147
+     - 1.544
+     - 2.69
+     -
+   * - area (um2)
+     - 246.8
+     - 30.8
+     - 8.00
+     - 246.8
+     - 30.8
+     - 8.00
+     - goal at most 5.0
+
+Of the five locked rows, the least GATE pulse, GATE to Q and D to Q are met at both corners.
+The setup time misses its row by 9% at tt and 11% at ss, and the pin capacitance by a factor of
+almost 4; both stay in ``signoff/pending`` with these figures, as does the area goal.
+
+Against the first version, the setup time fell from 7.1 to 3.3 times the kit's at tt and from 7.4
+to 3.3 at ss, and the least GATE pulse from 3.7 to 1.6 and from 5.2 to 2.1: the late clock is one
+slow stage and two inverters instead of a chain of series stacks, and the keeper no longer fights
+cg-inv1 on a write. GATE to Q went from 1.48 and 1.56 to 1.31 and 1.34, because cg-inv2 is now
+off from the moment GATE rises. With cg-inv2 on the late clock alone, it fought TG3 until the late
+clock rose, 0.5 to 0.9 ns after GATE at tt, and GATE to Q was 2.8 times the kit's at tt and 3.8 at
+ss (the same bench on that layout, 2026-12-20).
+
+The GATE capacitance rose from 25.4 to 32.9 fF at tt. GATE now also drives the inverter that
+starts the late clock and a device of cg-inv2, and its Metal2 spine runs from the late clock at
+the left end to CE_B and CE_C at the right end of a cell 48.96 um wide. The width is the first
+version's: the 74 devices are drawn at the row compiler's slot pitch with five tie bars, so the
+area is still 8.0 times the kit latch's. The target of three times the kit's pin load needs
+the branches' fronts, the resilient cell and the late clock side by side, so that the spines
+span a few microns, and fewer devices on GATE.
+
+Results: first version
+----------------------
 
 The figures below come from ``make`` and ``signoff sim signoff/sfg.toml kit`` on 2026-12-20, on
 the first version of sfg_dlhq_1 (commit 4e8a118 with the bench). ``make`` extracts both latches

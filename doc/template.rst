@@ -36,7 +36,7 @@ Wells, implants and ties
 =====================  ===========================================================
 Item                   Value
 =====================  ===========================================================
-NWell                  y = 2.40 um to 5.43 um, and 0.24 um past both cell sides
+NWell                  y = 2.50 um to 5.43 um, and 0.24 um past both cell sides
 pSD, PMOS band         y = 2.70 um to 4.86 um, 0.10 um past both cell sides
 pSD, ptap strip        y = -0.18 um to 0.18 um, 0.10 um past both cell sides
 Tie strips             0.30 um of Activ centred on each rail edge, full cell width
@@ -51,6 +51,15 @@ the VDD edge (NW.e). The NWell reaches 0.24 um past each side so that NW.c and N
 end of a row. A PFET gate sits at least 0.30 um inside the pSD band (pSD.i) and an NFET gate
 0.30 um from the ptap strip's pSD (pSD.j). The ntap strip starts 0.03 um above the band
 (pSD.d1) and its contacts 0.10 um above it (Cnt.g1).
+
+The NWell is 2.93 um high. The kit's DRC deck generates nBuLay, for its 5.3 rules, wherever
+NWell is left after sizing by -1.495 um, so in a lone row of NWell 2.99 um high or more it
+generates a strip along the row. Two abutting rows share an NWell 5.08 um high and always
+generate nBuLay; where placement leaves gaps in both rows, a lone row's strip ends closer than
+NBL.b (1.5 um) to that common nBuLay. With the NWell from 2.40 um (3.03 um high), the
+abutment check of ``signoff run --only drc,abutment,lvs,lef`` (2026-12-20) failed NBL.b twice
+in its array once sfg_dlhq_1 was 46.08 um wide; the template now refuses an NWell of 2.99 um
+or more.
 
 Tap policy
 ----------
@@ -73,7 +82,10 @@ into two nets, and diffusion runs between the contact slots that bound it, so ne
 form a series stack. Slot centres are at least 0.41 um apart, so that two Via1 of one net on a
 track keep V1.b. Every signal net has one vertical Metal1 bar (0.21 um wide) in each of its slots,
 and the poly of every gate is contacted inside the band between the NMOS and PMOS Activ, with the
-pads of neighbouring gates staggered by 0.48 um (Gat.b).
+pads of neighbouring gates staggered by 0.48 um where their pads would come closer than Gat.b. A
+long gate's pad is as wide as the gate. A split slot gives each of its two bars at least 0.43 um
+of length (M1.d). A gate with an NMOS or a PMOS device only has a bar over the whole band, which
+is how sfg_dlhq_1 reaches the PMOS clock devices on GATE from GATE's spine on the lowest track.
 
 =====================  ===========================================================
 Item                   Value
@@ -85,18 +97,19 @@ Metal2 band            y = 0.53 um to 4.51 um, written to the LEF as OBS, and as
 Track changes          along a net's own bar, or through a Metal1 jumper in a slot
                        that holds no signal bar
 Pin spines             in sfg_dlhq_1, D runs on track 10 and GATE on track 1
-                       from branch to branch, as part of the pin; Q is a Metal1 bar
-                       that reaches track 10 on a Metal2 track, kept clear for the
-                       block's router
+                       over the three branch fronts, as part of the pin; Q is a
+                       Metal1 bar that reaches track 10 on a Metal2 track, kept
+                       clear for the block's router
 Tie bars               a ptap bar up to 0.24 um below the NWell and an ntap bar down
                        to 0.24 um inside it, 0.60 um from the nearest device slot,
                        with the pSD band cut around the ntap bar
 =====================  ===========================================================
 
-The latch's storage clusters are bounded by tie bars, and the clusters that hold n3b (cg-inv1
-and the keeper) and qb (C3) sit at the two ends of the cell. Each branch has its own input
-inverter from D and its own clock inverters from GATE, so D and GATE reach the branches only on
-their pin spines. The kit's DRC deck is run on every primitive at both ends of its parameter
+The latch's storage clusters are bounded by tie bars. The cluster that holds n3b (cg-inv1 and
+the keeper) has bars of its own at the left end, C3 (qb) has its own in the middle, and the
+resilient cell shares its ring with branch 2's front at the right end. Each branch has its own
+input inverter from D and its own clock inverter from GATE, and the three fronts sit in the
+middle of the cell, so D and GATE run only over them. The kit's DRC deck is run on every primitive at both ends of its parameter
 ranges, and at the odd values next to those ends, by ``python -m sfg.primitives_drc`` in
 ``make test``, because signoff checks only library cells.
 
@@ -122,9 +135,10 @@ sfg_inv_1         wp          0.30 to 1.56 um     1.12 um
 sfg_tap_1         width       0.96 to 4.80 um     0.96 um, in steps of 0.48 um
 sfg_fill_1        none                            0.48 um wide
 sfg_fill_2        none                            0.96 um wide
-sfg_dlhq_1        wn_out      0.30 to 0.74 um     0.50 um, each of two fingers
-sfg_dlhq_1        wp_out      0.30 to 1.12 um     0.76 um, each of two fingers
-sfg_dlhq_1        l_keeper    0.50 to 2.00 um     1.00 um
+sfg_dlhq_1        wn_out      0.30 to 1.50 um     1.00 um, output NMOS
+sfg_dlhq_1        wp_out      0.30 to 1.56 um     1.52 um, output PMOS
+sfg_dlhq_1        l_keeper    0.50 to 2.00 um     1.00 um, the keeper's long devices
+sfg_dlhq_1        l_delay     3.00 to 8.00 um     5.00 um, the late clock's slow NMOS
 ================  ==========  ==================  =============================
 
 The primitive PCells (sfg_prim_tg, sfg_prim_cginv, sfg_prim_c2, sfg_prim_c3 with wn 0.30 to

@@ -24,21 +24,32 @@ holds, and a net with one kind only (the middle node of an NMOS or PMOS stack) g
 that its junction collects. The bench reads the kinds from the device lines of the extracted
 netlist, and the level of every net from a first run that strikes nothing.
 
-Each ngspice process serves one corner and one stored value, and its transient is cut into slots
-of 13.7 ns. A slot writes the latch with GATE high for 2.5 ns (longer than the 1.9 ns pulse that
-writes every copy at ss), closes it with D moving to the other level 0.5 ns later, waits 6 ns for
-the late cg-inv1 clock to settle, strikes, and judges 5 ns later. The next slot writes the latch
-again, so every strike starts from the same hold state, and a run fails if any storage node or Q
-is more than 10% of VDD from its rail just before its strike. The kit latch uses slots of 1 ns,
-2 ns and 3 ns.
+Each ngspice process serves one corner and one stored value, and its transient is cut into slots.
+A slot writes the latch with GATE high, closes it with D moving to the other level 0.5 ns later,
+waits for the late cg-inv1 clock to settle, strikes, and judges some ns later. The next slot writes
+the latch again, so every strike starts from the same hold state, and a run fails if any storage
+node or Q is more than 10% of VDD from its rail just before its strike. For the second version of
+sfg_dlhq_1 the slot is 10.7 ns: GATE high for 1.0 ns (the least GATE pulse is 0.75 ns at ss),
+the strike 4.5 ns after the GATE fall (the late clock closes about 3.4 ns after it at ss), and
+the judgement 5 ns after the strike. For the first version it was 13.7 ns (2.5 ns, 6 ns and 5 ns,
+for its 1.9 ns pulse and its slower late clock). The kit latch uses slots of 1 ns, 2 ns and 3 ns.
 
-Every internal net (every net with a diffusion that is no pin, 43 in the first version) is struck
+For the second version the bench also strikes n1 and n3 alone inside the late-clock window, 0.6 ns
+after the GATE fall, and watches 6 ns, past the late close (finding 16 of doc/design_review.rst).
+While g3a is high, n1 and n3 are a plain cross-coupled pair that decides every copy. Their least
+charge is printed as ``dlhq_window_qcrit_fc`` for the record; no row gates it, and the weakness is
+on the pending list. 0.6 ns is the earliest strike at which qb and qs, kicked by the GATE fall,
+are back within 10% of their rails at ss, so that the run's check before the strike holds.
+
+Every internal net (every net with a diffusion that is no pin, 43 in the first version and 42 in
+the second) is struck
 alone at 100 fC first. A net that holds there is done. One that upsets goes down the ladder 50,
 20, 10, 5, 2 and 1 fC until a charge holds, and the bracket is then halved to 1 fC. The figure of
 a net is the highest charge that held below the least that upset, so a net that is upset by 100 fC
 but not by 99 fC reads 99 fC, and one that no charge of the ladder upsets reads 100 fC ("none" in
 the tables). A single strike upsets the latch if Q is wrong at the judgement or if any storage node
-(n1, n1a, n1b, n2, n2a, n2b, n3, n3b, qb, qs) is not back within 10% of its rail. A pair is struck
+(n1, n1a, n1b, n2, n2a, n2b, n3, n3b, qb, qs in the first version; n1a and n2a are gone from
+the second) is not back within 10% of its rail. A pair is struck
 with the same charge on both nodes at once and upsets the latch only if Q is wrong, since the paper
 claims tolerance and not recovery for pairs. The pairs are the paper's key pairs <n1, qs>,
 <n3, qs>, <qb, qs>, <n1, qb>, <n3, qb> and <n1, n2>, with <n1, n3>, <n2, n3>, <n1, n3b> and
@@ -60,6 +71,7 @@ Figure                      Meaning                                          Row
 ``dlhq_n1_n2_safe_us``      how long Q stays right after <n1, n2>, at most   dlhq_n1_n2_safe
                             the 20 us that are watched                       (stretch)
 ``kit_dlhq_qcrit_fc``       sg13g2_dlhq_1, least over qint and qint_b        none
+``dlhq_window_qcrit_fc``    n1 and n3 struck 0.6 ns after the GATE fall      none
 ==========================  ===============================================  ==============
 
 The bench's tests check the pulse's charge against the double exponential's area worked out by
@@ -136,3 +148,61 @@ Pair           Distance (um)  Critical charge at ss (fC)
 
 The first version places the n3b cluster and the qb cluster at the two ends of the cell, 33.7 um
 apart. Its closest pairs (<n1, n3b>, <n2, n3>, <n1, n3>) are pairs that the latch tolerates.
+
+Second version of sfg_dlhq_1
+----------------------------
+
+The figures below come from ``signoff sim signoff/sfg.toml upset`` and ``signoff sim
+signoff/sfg.toml spacing`` on 2026-12-20, on the second version of the layout (the working tree of
+the issue that built it, with the keeper as an inverting C-element of n3 and qb, the bridged
+capture and the late clock through g3d). The table gives the highest charge in fC that held, or
+100 fC where 100 fC did not upset the latch.
+
+==========================  =========  =========  ==========================================
+Figure                      tt         ss         Set by
+==========================  =========  =========  ==========================================
+``dlhq_snu_qcrit_fc``       100 fC     100 fC     none up to 100 fC, on all 42 nets
+``dlhq_qs_qcrit_fc``        100 fC     100 fC     none up to 100 fC
+``dlhq_dnu_qcrit_fc``       100 fC     100 fC     none up to 100 fC, on all ten pairs
+``dlhq_n3b_qb_qcrit_fc``    16 fC      13 fC      <n3b, qb>, both stored values
+``dlhq_n1_n2_safe_us``      19.18 us   5.82 us    storing 1; storing 0, Q was right for the
+                                                  20 us watched at tt and turned after
+                                                  10.09 us at ss (the stretch row asks 1 us)
+``kit_dlhq_qcrit_fc``       6 fC       5 fC       qint storing 1
+``dlhq_window_qcrit_fc``    33 fC      30 fC      n1 0.6 ns after the GATE fall, storing 0
+==========================  =========  =========  ==========================================
+
+.. include:: upset_latch_v2.rst
+
+No single strike and no key pair upsets the second version up to 100 fC, at tt and ss, storing 0
+and storing 1. A strike on qb alone no longer reaches n3b, since the keeper drives n3b only while n3
+and qb agree. The unprotected pair <n3b, qb> is upset by less charge than in the first version (16
+and 13 fC against 28 and 23 fC); that change was measured and its cause has not been studied. The
+paper admits this pair, and the spacing below is the design's answer to it. n1 and n3,
+struck inside the late-clock window, turn every copy and Q at 30 to 55 fC, which is the weakness
+that finding 16 of doc/design_review.rst names; it is on the pending list.
+
+The bench costs 1.03 s (tt) and 0.93 s (ss) of processor time for each struck slot, 179 slots at tt
+and 181 at ss, about 3 core-minutes per corner with the kit latch, on the development machine.
+
+The distances of the second version, from the same spacing run, beside the critical charges at ss:
+
+=============  =============  ======================================
+Pair           Distance (um)  Critical charge at ss (fC)
+=============  =============  ======================================
+<n3b, qb>      25.80          13 and 13 (unprotected, not gated)
+<n1, qs>       5.66           none up to 100
+<n3, qs>       24.65          none up to 100
+<qb, qs>       8.50           none up to 100
+<n1, qb>       2.35           none up to 100
+<n3, qb>       15.66          none up to 100
+<n1, n2>       5.96           none up to 100
+<n1, n3>       1.46           none up to 100
+<n2, n3>       8.11           none up to 100
+<n1, n3b>      22.96          none up to 100
+<n3b, qs>      16.61          none up to 100
+=============  =============  ======================================
+
+<n3b, qb> is 25.8 um apart, above the 2 um of dlhq_spacing and the 5 um goal. <n1, n3> at
+1.46 um is the closest pair; it holds 100 fC in settled hold, but inside the late-clock window n1
+and n3 are a cross-coupled pair, and a strike that reaches both at once there has not been run.

@@ -56,6 +56,11 @@ RULES = {
     "grid": 5,
 }
 
+# The kit's DRC deck generates nBuLay (for its 5.3 rules) wherever NWell outlives sizing by -1.495 um. One row's NWell
+# must stay narrower than twice that: otherwise a strip of nBuLay runs along each row, and where placement leaves gaps
+# in two abutting rows, such a strip ends closer than NBL.b (1.5 um) to the two rows' common nBuLay.
+NBULAY_SIZING = 1495
+
 AREA_RULES = {"Act.d", "Gat.e", "M1.d"}
 
 

@@ -18,6 +18,7 @@ RAILS = ("VDD", "VSS")
 THROUGH = "="      # a contact slot's side where diffusion runs on without a contact
 PIECE = "#"        # D#2 is the second piece of pin D: routed on its own, labelled D
 BAR = 210          # width of every vertical Metal1 bar and via pad
+MIN_BAR = -(-RULES["M1.d"] // BAR // RULES["grid"]) * RULES["grid"]   # least length of a bar, for M1.d
 PAD_HALF = 145     # via pad reach along a bar: V1.a / 2 + V1.c1
 SLOT_PITCH = 410   # least distance between slot centres: two vias of one net on a track keep V1.b
 TIE_CLEAR = 600    # a tie bar's distance to any device slot
@@ -214,7 +215,7 @@ class Geometry:
             top_free = (p_span[0] - RULES["M1.c1"] - RULES["M1.b"]) if p == "VDD" else high
             signals = slot.nets()
             if len(signals) == 2 and signals[0] != signals[1]:
-                n_top, p_bottom = self.cut_of(index, n_span[1] + RULES["M1.c1"], p_span[0] - RULES["M1.c1"])
+                n_top, p_bottom = self.cut_of(index, *self.least_cut(index))
                 pieces.append((n, min(n_span[0] - RULES["M1.c1"], low), n_top))
                 pieces.append((p, p_bottom, max(p_span[1] + RULES["M1.c1"], high)))
             elif signals:
@@ -223,7 +224,7 @@ class Geometry:
                 pieces.append((signals[0], min(y0, low) if n and n not in RAILS else y0, max(y1, high) if p and p not in RAILS else y1))
         elif slot.kind == "gate":
             if slot.n and slot.p and slot.n != slot.p:
-                n_top, p_bottom = self.cut_of(index, slot.pads["n"] + RULES["Cnt.a"] + RULES["M1.c1"], slot.pads["p"] - RULES["M1.c1"])
+                n_top, p_bottom = self.cut_of(index, *self.least_cut(index))
                 pieces.append((slot.n, low, n_top))
                 pieces.append((slot.p, p_bottom, high))
             elif slot.nets():
@@ -244,11 +245,15 @@ class Geometry:
         return p_least - RULES["M1.b"], n_least + RULES["M1.b"]
 
     def least_cut(self, index):
-        """(n_least, p_least) of a split slot, as cut_of takes them."""
-        slot = self.slots[index]
+        """(n_least, p_least) of a split slot, as cut_of takes them: what the contacts or pad of each net need, and
+        at least MIN_BAR of bar on each side."""
+        slot, (low, high) = self.slots[index], self.band()
         if slot.kind == "gate":
-            return slot.pads["n"] + RULES["Cnt.a"] + RULES["M1.c1"], slot.pads["p"] - RULES["M1.c1"]
-        return self.contacts("n", index)[1] + RULES["M1.c1"], self.contacts("p", index)[0] - RULES["M1.c1"]
+            n_least, p_least = slot.pads["n"] + RULES["Cnt.a"] + RULES["M1.c1"], slot.pads["p"] - RULES["M1.c1"]
+            return max(n_least, low + MIN_BAR), min(p_least, high - MIN_BAR)
+        n_span, p_span = self.contacts("n", index), self.contacts("p", index)
+        n_bottom, p_top = min(n_span[0] - RULES["M1.c1"], low), max(p_span[1] + RULES["M1.c1"], high)
+        return (max(n_span[1] + RULES["M1.c1"], n_bottom + MIN_BAR), min(p_span[0] - RULES["M1.c1"], p_top - MIN_BAR))
 
     def split(self, index):
         """(NMOS net, PMOS net) of a slot whose two sides carry different signals, or None."""
@@ -293,7 +298,8 @@ def pad_levels(slots, geometry):
         floor = max(n_top + RULES["Cnt.e"], band_low + RULES["M1.c1"])
         ceiling = min(p_bottom - RULES["Cnt.e"], band_high - RULES["M1.c1"]) - RULES["Cnt.a"]
         neighbours = [other.pads[side] for other in (slots[index - 1] if index else None,)
-                      if other and other.kind == "gate" and abs(other.x - slot.x) < SLOT_PITCH + 100 for side in other.pads]
+                      if other and other.kind == "gate" and _pad_edges(slot)[0] - _pad_edges(other)[1] < RULES["Gat.b"]
+                      for side in other.pads]
         split = slot.n and slot.p and slot.n != slot.p
         sides = (("n", floor, ceiling), ("p", floor, ceiling)) if split else (("g", floor, ceiling),)
         for side, low, high in sides:
@@ -303,6 +309,12 @@ def pad_levels(slots, geometry):
                 raise StackError(f"no room for the poly pad of gate slot {index} ({slot.n}/{slot.p})")
             slot.pads[side] = choice
             neighbours.append(choice)
+
+
+def _pad_edges(slot):
+    """(left, right) of a gate slot's poly pads, which are as wide as the gate where it is longer than the pad."""
+    reach = RULES["Cnt.a"] // 2 + RULES["Cnt.d"]
+    return min(slot.x - slot.half, slot.x - reach), max(slot.x + slot.reach, slot.x + reach)
 
 
 def draw(canvas, slots, routes=None, width=None, labels=()):
@@ -339,8 +351,7 @@ def draw(canvas, slots, routes=None, width=None, labels=()):
         n = geometry.activ("n", index) if slot.n else None
         p = geometry.activ("p", index) if slot.p else None
         for side, y in slot.pads.items():
-            pad_left = min(left, slot.x - r["Cnt.a"] // 2 - r["Cnt.d"])
-            pad_right = max(right, slot.x + r["Cnt.a"] // 2 + r["Cnt.d"])
+            pad_left, pad_right = _pad_edges(slot)
             canvas.box("GatPoly", pad_left, y - r["Cnt.d"], pad_right, y + r["Cnt.a"] + r["Cnt.d"])
             canvas.contact(slot.x - r["Cnt.a"] // 2, y)
             if side in ("g", "n") and n:

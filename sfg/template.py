@@ -8,7 +8,7 @@ before any layout is drawn.
 
 import dataclasses
 
-from .rules import RULES
+from .rules import NBULAY_SIZING, RULES
 
 
 @dataclasses.dataclass(frozen=True)
@@ -22,7 +22,7 @@ class Template:
     m2_offset: int = 240
     rail_width: int = 440
     # NWell, from its lower edge to its upper edge, and past both cell sides
-    nwell_bottom: int = 2400
+    nwell_bottom: int = 2500
     nwell_top: int = 5430
     nwell_overhang: int = 240
     # pSD: the PMOS band and the ptap strip under VSS
@@ -86,6 +86,9 @@ def violations(template=TEMPLATE, rules=RULES):
     need("NW.d", t.nwell_bottom - t.nmos_top_limit, r["NW.d"])
     need("NW.f", t.nwell_bottom - vss_hi, r["NW.f"])
     need("NW.a", t.nwell_top - t.nwell_bottom, r["NW.a"])
+    if t.nwell_top - t.nwell_bottom >= 2 * NBULAY_SIZING:
+        found.append(("nBuLay", f"a row's NWell is {t.nwell_top - t.nwell_bottom} nm high, so the kit's deck generates "
+                                f"nBuLay in it (from {2 * NBULAY_SIZING} nm)"))
     need("pSD.i", t.pmos_bottom_limit - t.psd_band[0], r["pSD.i"])
     need("pSD.i", t.psd_band[1] - t.pmos_top, r["pSD.i"])
     need("pSD.j", t.nmos_bottom - t.psd_strip[1], r["pSD.j"])

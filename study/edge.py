@@ -1,27 +1,39 @@
-"""Counts the D edges near the closing GATE edge after which the latch's copies disagree.
+"""D edges near the closing GATE edge: the steps after which the latch's copies disagree, and how long the resilient
+cell takes to settle after a split capture against the close of cg-inv1.
 
-One latch, its D edge moved in steps of STEP_PS across the falling GATE edge, in both
-directions, judged JUDGE_NS after the GATE edge. A step counts when any storage node is more
-than 10% of VDD from the level that n1 gives it. Run by signoff as a bench command: it reads
-SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD, works in SIGNOFF_DIR, runs one ngspice
-session per edge direction, and prints 'dlhq_disagreements = N'.
+One ngspice process per D direction runs in pipe mode. It moves the D edge in STEP_PS steps across the falling GATE
+edge and reads every storage node JUDGE_NS after it; a step counts when the copies disagree there. Between two steps
+that capture different values, the D edge is then bisected BISECTIONS times, which brings the capture ever closer to
+the balance point of the split. Every run gives the time at which n3 and n3b have settled for good and the time at
+which cg-inv1's clock g3a falls through half the supply; the margin is the least of close minus settle over every
+run. Run by signoff as a bench command (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_DIR).
 """
 
 import concurrent.futures
+import dataclasses
+import json
+import math
 import os
 import pathlib
-import re
-import subprocess
 import sys
 
+import numpy as np
+
+from char import spice
+
 STEP_PS = 5
-FIRST_PS, LAST_PS = -600, 200      # D edge times from the start of the GATE fall (negative: before it)
-GATE_FALL_NS = 2.0
-JUDGE_NS = 5.0                     # after the GATE edge
+FIRST_PS, LAST_PS = -1000, 100     # D edge times from the start of the GATE fall (negative: before it)
+GATE_FALL_NS = 1.0
+JUDGE_NS = 5.0                     # after the GATE edge: past the late close (3.4 ns at ss) and cg-inv2's write of qs
 RAMP_PS = 30                       # D and GATE ramps
-SAME = ("n1", "n1a", "n2", "n2a", "n3b", "qs")   # nodes at the level of n1
+BISECTIONS = 10                    # halvings of a 5 ps bracket, down to 5 fs
+MAX_STEP_PS = 5
+SETTLED = 0.1                      # of VDD from the final rail
+SAME = ("n1", "n2", "n3b", "qs")                 # nodes at the level of n1
 OTHER = ("n1b", "n2b", "n3", "qb")              # nodes at the other level
 NODES = SAME + OTHER
+WAVES = ("n3", "n3b", "g3a")
+OPTIONS = "klu method=gear reltol=1e-4 abstol=1e-12"
 
 
 class EdgeError(RuntimeError):
@@ -33,71 +45,232 @@ def offsets():
 
 
 def deck(header, netlist, vdd, rising):
-    """One latch; a control loop moves the D edge by alterparam and prints every storage node per step."""
+    """One latch whose D edge moves by the parameter toff (ps); the control commands come through the pipe."""
     low, high = (0, vdd) if rising else (vdd, 0)
     ramp = RAMP_PS / 1000
-    lines = [
+    return "\n".join([
         f"* sfg_dlhq_1 copies after a {'rising' if rising else 'falling'} D edge near the closing GATE edge",
         f".include {header}", f".include {netlist}", ".param toff=0",
-        "xdut d gate q vdd 0 sfg_dlhq_1", "cload q 0 5f", "vsupply vdd 0 {vdd}",
+        "xdut d gate q vdd 0 sfg_dlhq_1", "cload q 0 5f", f"vsupply vdd 0 {vdd}",
         f"vgate gate 0 pwl(0 {vdd} {GATE_FALL_NS}n {vdd} {GATE_FALL_NS + ramp}n 0)",
-        f"vd d 0 pwl(0 {low} '{GATE_FALL_NS}n+toff' {low} '{GATE_FALL_NS + ramp}n+toff' {high})",
-        f".tran 10p {GATE_FALL_NS + JUDGE_NS}n",
-        ".control",
-    ]
-    for step, offset in enumerate(offsets()):
-        lines += [f"alterparam toff={offset}p", "reset", "run"]
-        for node in NODES:
-            lines.append(f"let s{step}_{node} = v(xdut.{node})[length(time)-1]")
-        lines.append("print " + " ".join(f"s{step}_{node}" for node in NODES))
-        lines.append("destroy all")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        f"vd d 0 pwl(0 {low} '{GATE_FALL_NS}n+toff*1p' {low} '{GATE_FALL_NS + ramp}n+toff*1p' {high})",
+        f".option {OPTIONS}", ".end", ""])
 
 
-def read(text, steps):
-    """[{node: volts}] per step; a missing or garbled value is an error."""
-    found = {}
-    for match in re.finditer(r"^s(\d+)_(\w+) = (\S+)\s*$", text, re.M):
-        try:
-            found.setdefault(int(match[1]), {})[match[2]] = float(match[3])
-        except ValueError:
-            raise EdgeError(f"garbled value '{match[3]}' for step {match[1]} node {match[2]}") from None
-    table = []
-    for step in range(steps):
-        missing = [node for node in NODES if node not in found.get(step, {})]
-        if missing:
-            raise EdgeError(f"ngspice printed no value at step {step} for {', '.join(missing)}")
-        table.append(found[step])
-    return table
+def commands(offset, wave):
+    """The commands of one run: the D edge at offset ps, the final level of every storage node, and the waves."""
+    end = GATE_FALL_NS + JUDGE_NS
+    found = [f"alterparam toff={offset:.9g}", "reset", f"tran 1p {end}n 0 {MAX_STEP_PS}p"]
+    found += [f"let s_{node} = v(xdut.{node})[length(time)-1]" for node in NODES]
+    found += ["print " + " ".join(f"s_{node}" for node in NODES)]
+    found += [f"wrdata {wave} " + " ".join(f"v(xdut.{node})" for node in WAVES), "destroy all"]
+    return found
 
+
+# Judgement of one run
 
 def disagrees(values, vdd):
     """Whether the storage nodes hold more than one value, taking n1's level as the resilient cell's."""
     high = values["n1"] > vdd / 2
     for node in NODES:
         want = vdd if (node in SAME) == high else 0.0
-        if abs(values[node] - want) > 0.1 * vdd:
+        if abs(values[node] - want) > SETTLED * vdd:
             return True
     return False
 
 
-def simulate(folder, header, netlist, vdd, rising):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "edge.sp").write_text(deck(header, netlist, vdd, rising))
-    done = subprocess.run(["ngspice", "-b", "edge.sp"], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (folder / "edge.out").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error", done.stdout):
-        raise EdgeError(f"ngspice failed in {folder}; see edge.out")
-    return read(done.stdout, len(offsets()))
+def read_waves(path):
+    """(times, {node: volts}) of a run's waves; a missing or garbled file is an error."""
+    path = pathlib.Path(path)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise EdgeError(f"the waves of a run are missing or unreadable: {path.name} ({error})") from None
+    if data.shape[1] != 1 + len(WAVES) or len(data) < 2 or not np.isfinite(data).all() or (np.diff(data[:, 0]) < 0).any():
+        raise EdgeError(f"{path.name} does not hold {len(WAVES)} finite waves over rising time")
+    return data[:, 0], {node: data[:, 1 + k] for k, node in enumerate(WAVES)}
 
 
-def count(tables, vdd):
-    """(number of disagreeing steps, [(direction, offset)] of each)."""
+def settle_time(times, volts, vdd, since, close=None):
+    """Seconds after since at which the node came within SETTLED of the rail it ends at and stayed there; an error
+    where it ends between the bands.
+
+    With close (seconds after since, when cg-inv1's clock starts to fall), a node that is within its band then has
+    settled at its last entry before it: the kick that the closing clock gives it afterwards is not a settle. A node
+    that is off its band then settles at its last entry overall."""
+    final = volts[-1]
+    if SETTLED * vdd < final < (1 - SETTLED) * vdd:
+        raise EdgeError(f"a node ends at {final:.3g} V, between its rails, so the run is unresolved")
+    rail = vdd if final > vdd / 2 else 0.0
+    outside = np.abs(volts - rail) > SETTLED * vdd
+    if close is not None:
+        at = since + close
+        if abs(float(np.interp(at, times, volts)) - rail) <= SETTLED * vdd:
+            outside &= times < at
+    away = np.flatnonzero(outside & (times >= since))
+    if not len(away):
+        return 0.0
+    last = away[-1]
+    if last + 1 >= len(times):
+        raise EdgeError("a node is still off its rail at the end of the run")
+    return float(times[last + 1] - since)
+
+
+def close_time(times, volts, vdd, since, level=0.5):
+    """Seconds after since at which g3a last falls through level (a share of the supply): half the supply for the
+    close, 1 - SETTLED for the start of the close."""
+    over = volts - level * vdd
+    falls = np.flatnonzero((over[:-1] >= 0) & (over[1:] < 0) & (times[1:] >= since))
+    if not len(falls):
+        raise EdgeError(f"cg-inv1's clock g3a never falls through {level:.0%} of the supply after the GATE edge")
+    k = falls[-1]
+    crossed = times[k] + (times[k + 1] - times[k]) * over[k] / (over[k] - over[k + 1])
+    return float(crossed - since)
+
+
+@dataclasses.dataclass(frozen=True)
+class Run:
+    offset_ps: float
+    captured: int          # n1's level at the judgement, 1 high
+    disagree: bool
+    settle_s: float        # of n3 and n3b, after the GATE edge starts
+    close_s: float
+
+    @property
+    def margin_s(self):
+        return self.close_s - self.settle_s
+
+
+def judge(values, times, waves, vdd):
+    """The Run of one simulation, from its final levels and its waves.
+
+    Where the copies agree, the settle time is that of n3 and n3b. Where they disagree, n3 settled after cg-inv1 had
+    closed and n3b kept the other value, so n3's own settle time is the one to set against the close. A node still off
+    its rail at the end of the run gives an infinite settle time: the step counts as disagreeing, and slowest() refuses
+    it as a margin."""
+    since = GATE_FALL_NS * 1e-9
+    disagree = disagrees(values, vdd)
+    nodes = ("n3",) if disagree else ("n3", "n3b")
+    close = close_time(times, waves["g3a"], vdd, since)
+    begins = close_time(times, waves["g3a"], vdd, since, 1 - SETTLED)
+    try:
+        settle = max(settle_time(times, waves[node], vdd, since, begins) for node in nodes)
+    except EdgeError:
+        if not disagree:
+            raise
+        settle = math.inf
+    return settle, close, int(values["n1"] > vdd / 2), disagree
+
+
+# Runs
+
+class Direction:
+    """One D direction in its own ngspice process."""
+
+    def __init__(self, folder, header, netlist, vdd, rising):
+        self.folder, self.vdd, self.rising = pathlib.Path(folder), vdd, rising
+        self.session = spice.Session(deck(header, netlist, vdd, rising), self.folder, "edge")
+        self.session.ask(["set wr_singlescale"])
+        self.runs = 0
+
+    def run(self, offset):
+        wave = f"wave{self.runs}.txt"
+        self.runs += 1
+        (self.folder / wave).unlink(missing_ok=True)
+        try:
+            values = self.session.ask(commands(offset, wave), [f"s_{node}" for node in NODES])
+        except spice.CharError as error:
+            raise EdgeError(f"the run at {offset} ps failed: {error}") from None
+        times, waves = read_waves(self.folder / wave)
+        settle, close, captured, disagree = judge({node: values[f"s_{node}"] for node in NODES}, times, waves, self.vdd)
+        return Run(offset, captured, disagree, settle, close)
+
+    def sweep(self):
+        return [self.run(offset) for offset in offsets()]
+
+    def bisect(self, before, after):
+        """Runs that halve the bracket between two runs that captured different values, BISECTIONS times."""
+        found = []
+        for _ in range(BISECTIONS):
+            middle = self.run((before.offset_ps + after.offset_ps) / 2)
+            found.append(middle)
+            if middle.captured == before.captured:
+                before = middle
+            else:
+                after = middle
+        return found
+
+    def close(self):
+        self.session.close()
+
+
+def boundaries(runs):
+    """Pairs of runs of the sweep that agree but captured different values, with only disagreeing runs between them."""
+    agreeing = [run for run in runs if not run.disagree]
+    return [(a, b) for a, b in zip(agreeing, agreeing[1:]) if a.captured != b.captured]
+
+
+def direction(folder, header, netlist, vdd, rising):
+    """(the sweep's runs, the bisection runs of every boundary)."""
+    one = Direction(folder, header, netlist, vdd, rising)
+    try:
+        sweep = one.sweep()
+        bisected = [run for before, after in boundaries(sweep) for run in one.bisect(before, after)]
+    except BaseException:
+        one.session.kill()
+        raise
+    one.close()
+    return sweep, bisected
+
+
+REGENERATION_PS = 30              # steps this close to a boundary enter the fit of the regeneration time constant
+
+
+def time_constant(sweep, bisected):
+    """The regeneration time constant in seconds, from the settle times of the sweep's agreeing steps within
+    REGENERATION_PS of each split boundary: near the balance point a split settles in a - tau * ln|offset - balance|,
+    with the balance point taken from the last bracket of the bisection. The least-squares slope of each side of each
+    boundary gives a tau, and the figure is their mean. A boundary with fewer than three usable steps on a side, or a
+    slope that does not fall with distance, is an error."""
     found = []
-    for direction, table in tables.items():
-        found += [(direction, offset) for offset, values in zip(offsets(), table) if disagrees(values, vdd)]
+    done = 0
+    for before, after in boundaries(sweep):
+        runs = bisected[done:done + BISECTIONS]
+        done += BISECTIONS
+        if len(runs) < BISECTIONS:
+            raise EdgeError("a boundary has no bisection runs to place its balance point")
+        low = max((run for run in runs if run.captured == before.captured), key=lambda run: run.offset_ps, default=before)
+        high = min((run for run in runs if run.captured == after.captured), key=lambda run: run.offset_ps, default=after)
+        balance = (low.offset_ps + high.offset_ps) / 2
+        for side in (before.captured, after.captured):
+            near = [run for run in sweep if not run.disagree and run.captured == side and math.isfinite(run.settle_s)
+                    and 0 < abs(run.offset_ps - balance) <= REGENERATION_PS]
+            if len(near) < 3:
+                raise EdgeError(f"fewer than three steps within {REGENERATION_PS} ps of the boundary at {balance:.3f} ps")
+            x = np.log([abs(run.offset_ps - balance) for run in near])
+            y = np.array([run.settle_s for run in near])
+            slope = np.polyfit(x, y, 1)[0]
+            if slope >= 0:
+                raise EdgeError(f"the settle times near the boundary at {balance:.3f} ps do not fall with distance")
+            found.append(-slope)
+    if not found:
+        raise EdgeError("no split boundary to take a time constant from")
+    return float(np.mean(found))
+
+
+def count(tables):
+    """(number of disagreeing steps, [(direction, offset)] of each) over the sweeps."""
+    found = [(name, run.offset_ps) for name, runs in tables.items() for run in runs if run.disagree]
     return len(found), found
+
+
+def slowest(runs):
+    """The run with the least margin; an empty list is an error."""
+    if not runs:
+        raise EdgeError("no split capture to take a settle time from")
+    if any(not math.isfinite(run.settle_s) or not math.isfinite(run.close_s) for run in runs):
+        raise EdgeError("a split capture has no finite settle or close time")
+    return min(runs, key=lambda run: (run.margin_s, run.offset_ps))
 
 
 def main():
@@ -107,14 +280,48 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         sys.exit(f"edge: the bench needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD ({error})")
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        runs = {direction: pool.submit(simulate, folder / direction, header, netlist, vdd, direction == "rise")
-                for direction in ("rise", "fall")}
-        tables = {direction: run.result() for direction, run in runs.items()}
-    total, where = count(tables, vdd)
-    for direction, offset in where:
-        print(f"note: the copies disagree after a {direction} of D at {offset} ps from the GATE fall")
+    try:
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            jobs = {name: pool.submit(direction, folder / name, header, netlist, vdd, name == "rise") for name in ("rise", "fall")}
+            done = {name: job.result() for name, job in jobs.items()}
+        total, where = count({name: sweep for name, (sweep, _) in done.items()})
+    except (EdgeError, spice.CharError) as error:
+        sys.exit(f"edge: {error}")
+    missing = [name for name, (_, bisected) in done.items() if not bisected]
+    for name, offset in where:
+        print(f"note: the copies disagree after a {name} of D at {offset} ps from the GATE fall")
+    record = {name: {"sweep": [dataclasses.asdict(run) for run in sweep], "bisected": [dataclasses.asdict(run) for run in bisected]}
+              for name, (sweep, bisected) in done.items()}
+    (folder / "edge.json").write_text(json.dumps(record, indent=1, default=str) + "\n")
+    for name, (_, bisected) in done.items():
+        unresolved = [run.offset_ps for run in bisected if not math.isfinite(run.settle_s)]
+        if unresolved:
+            print(f"note: after a {name} of D at {unresolved[0]:.6f} ps, n3 is still off its rails {JUDGE_NS:g} ns after "
+                  f"the GATE fall ({len(unresolved)} of {len(bisected)} bisection runs)")
+    for name, (sweep, bisected) in done.items():
+        try:
+            print(f"note: regeneration time constant from the settle times near the {name} boundaries: "
+                  f"{time_constant(sweep, bisected) * 1e12:.1f} ps")
+        except EdgeError as error:
+            print(f"note: no regeneration time constant from the {name} of D: {error}")
+    resolved = [run for _, bisected in done.values() for run in bisected if math.isfinite(run.settle_s)]
+    if resolved:
+        least = min(resolved, key=lambda run: run.margin_s)
+        print(f"note: over the {len(resolved)} resolved bisection runs alone, the least margin is {least.margin_s * 1e12:.1f} ps "
+              f"(D at {least.offset_ps:.6f} ps); it stands for no figure")
+    try:
+        if missing:
+            raise EdgeError(f"the sweep of the {' and '.join(missing)} of D has no split boundary between agreeing steps")
+        worst = {name: slowest(bisected) for name, (_, bisected) in done.items()}
+    except EdgeError as error:
+        print(f"dlhq_disagreements = {total}")
+        sys.exit(f"edge: no settle margin: {error}")
+    for name, run in worst.items():
+        print(f"note: {name} of D at {run.offset_ps:.6f} ps: n3 and n3b settle {run.settle_s * 1e12:.1f} ps after the GATE "
+              f"fall, cg-inv1 closes at {run.close_s * 1e12:.1f} ps")
+    least = min(worst.values(), key=lambda run: run.margin_s)
     print(f"dlhq_disagreements = {total}")
+    print(f"dlhq_settle_margin_ps = {least.margin_s * 1e12:.6g}")
 
 
 if __name__ == "__main__":

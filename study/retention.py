@@ -14,7 +14,7 @@ import subprocess
 import sys
 
 HOLD_US = 200
-HIGH_WHEN_ZERO = ("n1", "n1a", "n2", "n2a", "n3b", "qs")   # at VDD when the latch holds D = 0
+HIGH_WHEN_ZERO = ("n1", "n2", "n3b", "qs")   # at VDD when the latch holds D = 0
 LOW_WHEN_ZERO = ("n1b", "n2b", "n3", "qb")
 NODES = HIGH_WHEN_ZERO + LOW_WHEN_ZERO
 

@@ -67,10 +67,19 @@ class Latch:
         return ("Q", *self.storage)
 
 
-# The first version needs a GATE pulse of 1.9 ns at ss to write every copy after an upset, its late cg-inv1 clock
-# settles 4.5 ns after GATE falls, and its keeper restores n3b within a few ns of a strike.
-HARDENED = Latch("sfg_dlhq_1", {"n1": 0, "n1a": 0, "n1b": 1, "n2": 0, "n2a": 0, "n2b": 1, "n3": 1, "n3b": 0, "qb": 1,
-                                "qs": 0}, write_ns=2.5, settle_ns=6.0, watch_ns=5.0)
+# A strike waits until the late clock has closed cg-inv1 and turned the keeper on, about 3.4 ns after GATE falls at
+# ss. The weak keeper restores n3b, and the slow stage g3d its level, within the watch: at ss both took 3 to 5 ns
+# after strikes of 18 to 100 fC on n3b and 11 to 100 fC on g3d (single runs on the extracted latch, 2026-12-20).
+HARDENED = Latch("sfg_dlhq_1", {"n1": 0, "n1b": 1, "n2": 0, "n2b": 1, "n3": 1, "n3b": 0, "qb": 1, "qs": 0},
+                 write_ns=1.0, settle_ns=4.5, watch_ns=5.0)
+# The second version's weakness (doc/design_review.rst, review of the second-version latch, finding 16): from the GATE
+# fall to the late close, n1 and n3 are a plain cross-coupled pair that decides every copy. These strikes fall 0.6 ns
+# after GATE, the earliest at which qb and qs, bumped by the GATE fall, are back within 10% of their rails at ss, and
+# long before the late close; the watch runs past the late close at ss. The first slot starts from the simulator's
+# operating point, from which qb takes up to 3 ns at ss to be written. Their figure is for the record; the weakness
+# is listed.
+WINDOW = dataclasses.replace(HARDENED, write_ns=3.0, settle_ns=0.6, watch_ns=6.0)
+WINDOW_NETS = (("n1",), ("n3",))
 KIT = Latch("sg13g2_dlhq_1", {"qint": 1, "qint_b": 0}, write_ns=1.0, settle_ns=2.0, watch_ns=3.0)
 PAIRS = (("n1", "qs"), ("n3", "qs"), ("qb", "qs"), ("n1", "qb"), ("n3", "qb"), ("n1", "n2"), ("n1", "n3"), ("n2", "n3"),
          ("n1", "n3b"), ("n3b", "qs"))
@@ -335,11 +344,15 @@ class Bench:
         self.slots += len(strikes)
         return values
 
-    def read_senses(self):
-        """Strike senses from the hold state: a slot with no strike, every net watched."""
-        values = self.run([Strike((), 0)], self.nets)
+    def read_senses(self, nets=None):
+        """Strike senses from the state at the strike time: a slot with no strike, the nets to strike (every internal
+        net unless given) watched."""
+        nets = self.nets if nets is None else nets
+        if unknown := [net for net in nets if net not in self.kinds]:
+            raise UpsetError(f"{self.latch.name} has no net {', '.join(unknown)} to strike")
+        values = self.run([Strike((), 0)], nets)
         judged(self.latch, values, [Strike((), 0)], self.stored, self.vdd)
-        for net in self.nets:
+        for net in nets:
             volts = values[f"b0_{net.lower()}"]
             if len(self.kinds[net]) == 2 and HELD * self.vdd < volts < (1 - HELD) * self.vdd:
                 raise UpsetError(f"{net} has both junctions but sits at {volts:.3g} V in hold, so its strike has no sense")
@@ -396,23 +409,25 @@ class Found:
     item: tuple
     critical_fc: float
     flipped: tuple        # nodes off their rails at the least charge that upset, or at the top where none did
+    when: str = "hold"    # "hold": struck once the latch has settled in hold; "window": struck in the late-clock window
 
     @property
     def name(self):
-        return "+".join(self.item)
+        return "+".join(self.item) + (" in the window" if self.when == "window" else "")
 
 
-def study(latch, header, netlist, vdd, folder, items_of, safe=False):
+def study(latch, header, netlist, vdd, folder, items_of, safe=False, when="hold"):
     """[Found] for both stored values, their benches, and {stored: seconds Q stayed right after <n1, n2>}."""
     def one(stored):
-        bench = Bench(latch, header, netlist, stored, vdd, Path(folder) / f"{latch.name}-{stored}")
-        bench.read_senses()
+        tag = "" if when == "hold" else f"-{when}"
+        bench = Bench(latch, header, netlist, stored, vdd, Path(folder) / f"{latch.name}{tag}-{stored}")
+        bench.read_senses(None if when == "hold" else sorted({net for item in items_of(bench) for net in item}))
         found = []
         for item, results in bench.search(items_of(bench)).items():
             charge = critical({q: outcome.upset for q, outcome in results.items()})
             upsetting = [q for q, outcome in results.items() if outcome.upset]
             flipped = results[min(upsetting)].off if upsetting else results[LADDER_FC[-1]].off
-            found.append(Found(latch.name, stored, item, charge, flipped))
+            found.append(Found(latch.name, stored, item, charge, flipped, when))
         held = None
         if safe:
             text, hit, end = safe_deck(latch, header, bench.netlist.resolve(), bench.ports, bench.senses, stored, vdd,
@@ -432,20 +447,26 @@ def hardened_items(bench):
     return [(net,) for net in bench.nets] + list(PAIRS) + [UNPROTECTED]
 
 
+def window_items(bench):
+    return list(WINDOW_NETS)
+
+
 def kit_items(bench):
     return [(node,) for node in bench.latch.storage]
 
 
 def figures(found, held):
     """The printed figures: {name: value}, and {name: the Found that sets it}."""
-    singles = {(entry.stored, entry.item): entry for entry in found if entry.latch == HARDENED.name and len(entry.item) == 1}
-    pairs = {(entry.stored, entry.item): entry for entry in found if entry.latch == HARDENED.name and entry.item in PAIRS}
-    unprotected = {(entry.stored, entry.item): entry for entry in found if entry.latch == HARDENED.name and entry.item == UNPROTECTED}
-    kit = {(entry.stored, entry.item): entry for entry in found if entry.latch == KIT.name}
+    hold = [entry for entry in found if entry.when == "hold"]
+    window = {(entry.stored, entry.item): entry for entry in found if entry.when == "window"}
+    singles = {(entry.stored, entry.item): entry for entry in hold if entry.latch == HARDENED.name and len(entry.item) == 1}
+    pairs = {(entry.stored, entry.item): entry for entry in hold if entry.latch == HARDENED.name and entry.item in PAIRS}
+    unprotected = {(entry.stored, entry.item): entry for entry in hold if entry.latch == HARDENED.name and entry.item == UNPROTECTED}
+    kit = {(entry.stored, entry.item): entry for entry in hold if entry.latch == KIT.name}
     qs = {key: entry for key, entry in singles.items() if entry.item == ("qs",)}
     values, setters = {}, {}
     for name, group in (("dlhq_snu_qcrit_fc", singles), ("dlhq_qs_qcrit_fc", qs), ("dlhq_dnu_qcrit_fc", pairs),
-                        ("dlhq_n3b_qb_qcrit_fc", unprotected), ("kit_dlhq_qcrit_fc", kit)):
+                        ("dlhq_n3b_qb_qcrit_fc", unprotected), ("kit_dlhq_qcrit_fc", kit), ("dlhq_window_qcrit_fc", window)):
         key, value = least({key: entry.critical_fc for key, entry in group.items()})
         values[name], setters[name] = value, group[key]
     if set(held) != {0, 1}:
@@ -464,7 +485,7 @@ def table(records):
     rows = {}
     for corner, record in records.items():
         for entry in record["found"]:
-            key = (entry["latch"], tuple(entry["item"]))
+            key = (entry["latch"], tuple(entry["item"]), entry.get("when", "hold"))
             charge = entry["critical_fc"]
             text = "none" if charge >= LADDER_FC[-1] else f"{charge:g}"
             if entry["flipped"] and charge < LADDER_FC[-1]:
@@ -472,9 +493,10 @@ def table(records):
             rows.setdefault(key, {})[corner, entry["stored"]] = text
     if not rows:
         raise UpsetError("the records hold no strike")
-    order = sorted(rows, key=lambda key: (key[0] != HARDENED.name, len(key[1]), key[1]))
+    order = sorted(rows, key=lambda key: (key[0] != HARDENED.name, key[2] != "hold", len(key[1]), key[1]))
     head = ["Cell", "Net or pair", *(f"{corner}, Q = {stored}" for corner, stored in columns)]
-    body = [[latch, ", ".join(item), *(rows[latch, item].get(column, "not struck") for column in columns)] for latch, item in order]
+    body = [[latch, ", ".join(item) + ("" if when == "hold" else f", {WINDOW.settle_ns:g} ns after the GATE fall"),
+             *(rows[latch, item, when].get(column, "not struck") for column in columns)] for latch, item, when in order]
     widths = [max(len(row[k]) for row in [head] + body) for k in range(len(head))]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(word.ljust(width) for word, width in zip(head, widths)).rstrip(), rule]
@@ -509,12 +531,15 @@ def main():
     except (KeyError, ValueError) as error:
         sys.exit(f"upset: the bench needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD ({error})")
     try:
-        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        with concurrent.futures.ThreadPoolExecutor(3) as pool:
             ours = pool.submit(study, HARDENED, header, netlist, vdd, folder, hardened_items, True)
             theirs = pool.submit(study, KIT, header, netlist, vdd, folder, kit_items)
+            early = pool.submit(study, WINDOW, header, netlist, vdd, folder, window_items, False, "window")
             found, benches, held = ours.result()
             kit_found, kit_benches, _ = theirs.result()
-        found += kit_found
+            window_found, window_benches, _ = early.result()
+        found += kit_found + window_found
+        kit_benches += window_benches
         values, setters = figures(found, held)
     except (UpsetError, spice.CharError) as error:
         sys.exit(f"upset: {error}")
@@ -534,7 +559,7 @@ def main():
             entry = setters[name]
             print(f"note: {name} is set by {entry.name} storing {entry.stored}")
         print(f"{name} = {value:.6g}")
-    record = {"ladder_fc": LADDER_FC, "resolution_fc": RESOLUTION_FC, "watch_ns": {HARDENED.name: HARDENED.watch_ns, KIT.name: KIT.watch_ns},
+    record = {"ladder_fc": LADDER_FC, "resolution_fc": RESOLUTION_FC, "watch_ns": {HARDENED.name: HARDENED.watch_ns, KIT.name: KIT.watch_ns, "window": WINDOW.watch_ns},
               "found": [dataclasses.asdict(entry) for entry in found], "safe_s": held, "figures": values,
               "slots": slots, "processor_s": seconds}
     (folder / "upset.json").write_text(json.dumps(record, indent=1) + "\n")

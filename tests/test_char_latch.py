@@ -195,10 +195,13 @@ def test_quiet_gate_energy_by_edge(netlist, figures, tmp_path):
 
 
 def test_quiet_data_energy_by_edge(netlist, figures, tmp_path):
-    """GATE low after writing 0; D rises at 3 ns and falls at 5 ns."""
+    """GATE low after writing 0; D rises at 3 ns and falls at 11 ns, each with a window from 0.5 ns before its edge to
+    7.5 ns after it. char/ integrates 7 ns past the edge (measure.SETTLE_AFTER), and with the 2 ns windows that this test
+    once used the fall came out 2.2% below the table, since the kit latch's supply current still decays 1.5 ns after
+    a D fall in hold."""
     gate = pwl(1, edge(1, 1e-9))
-    data = pwl(0, edge(0, 3e-9), edge(1, 5e-9))
-    energy = cycle(netlist, tmp_path, data, gate, {"rise": (2.5e-9, 4.5e-9), "fall": (4.5e-9, 6.5e-9)})
+    data = pwl(0, edge(0, 3e-9), edge(1, 11e-9))
+    energy = cycle(netlist, tmp_path, data, gate, {"rise": (2.5e-9, 10.5e-9), "fall": (10.5e-9, 18.5e-9)})
     side, stored = (("GATE", 0),), (("Q", 0),)
     fall, rise = figures["D", 0, side, stored]["energy"], figures["D", 1, side, stored]["energy"]
     assert abs(rise - fall) > 0.08 * fall, "the two edges must differ here for a swap to show"

@@ -186,3 +186,15 @@ def test_session_that_ends_early_fails(tmp_path):
     with pytest.raises(CharError, match="ngspice ended"):
         with spice.Session(session_deck(), tmp_path, "session") as session:
             session.ask(["quit"])
+
+
+def test_a_gmin_failure_that_source_stepping_mends_is_no_error():
+    mended = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+              "Warning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n")
+    assert spice.errors(mended) == []
+    unmended = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+                "Error: source stepping failed\n")
+    assert spice.errors(unmended)
+    # a later operating point whose gmin stepping fails with nothing to mend it
+    later = mended + "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+    assert len(spice.errors(later)) == 1

@@ -393,8 +393,8 @@ def cycle_deck(corner, netlist, ports, cell=kit.KIT):
 def test_cycle_energy_against_a_whole_simulation(tmp_path, corner, cell):
     """The energy that the Liberty tables give one GATE cycle, against the supply's charge over two whole cycles.
 
-    For sfg_dlhq_1 at ss this stands in for signoff's energy comparison, whose runs end before the first version's
-    late clock has settled."""
+    For sfg_dlhq_1 this stands in for signoff's energy comparison of GATE at tt and ss, whose runs end 2 to 4 ns after
+    a GATE edge, before the late clock's slow stage has settled."""
     chosen = corners.corner(corner)
     netlist, ports = spice.prepared(kit_netlist(cell), cell, tmp_path, 0.05)
     text, _ = spice.run(cycle_deck(chosen, netlist, ports, cell), tmp_path, "cycles")

@@ -10,8 +10,10 @@ from study.latch_prelayout import bench
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells/sfg_dlhq_1.spice"
 PINS = {"D", "GATE", "Q", "VDD", "VSS"}
-COPIES = ({"n1", "n1a", "n1b"}, {"n2", "n2a", "n2b"}, {"n3", "n3b", "qb", "qs"})
+COPIES = ({"n1", "n1b"}, {"n2", "n2b"}, {"n3", "n3b", "qb", "qs"})
 KEEPER = "xkeep"
+OUTPUT = ("xqn", "xqp")
+LATE = "xg3dn"
 
 
 def subcircuits(text):
@@ -76,20 +78,39 @@ def test_device_rules(devices, rule):
         width, length = microns(parameters["w"]), microns(parameters["l"])
         assert parameters["ng"] == "1" and parameters["m"] == "1", path
         nmos = model == "sg13_lv_nmos"
-        if rule == "width" and not 0.30 <= width <= (0.50 if nmos else 0.76):
+        if rule == "width" and path not in OUTPUT and not 0.30 <= width <= (0.50 if nmos else 0.76):
             broken.append(path)
-        if rule == "length" and not (length == 0.13 or (path.startswith(f"{KEEPER}.") and length <= 1.0)):
+        if rule == "length" and not (length == 0.13 or (path.startswith(f"{KEEPER}.") and length <= 2.0) or path == LATE):
             broken.append(path)
         if rule == "bulk" and bulk != ("VSS" if nmos else "VDD"):
             broken.append(path)
     assert not broken
 
 
-def test_keeper_is_long(devices):
+def test_keeper_is_a_c_element_of_n3_and_qb_behind_long_devices_on_the_late_clock(devices):
     keeper = [device for device in devices if device[0].startswith(f"{KEEPER}.")]
-    assert len(keeper) == 2
-    assert all(microns(device[6]["l"]) > 0.13 for device in keeper)
-    assert {(device[2], device[3]) for device in keeper} == {("n3b", "qb")}
+    assert len(keeper) == 6
+    long = [device for device in keeper if microns(device[6]["l"]) > 0.13]
+    assert {(device[1], device[3]) for device in long} == {("sg13_lv_nmos", "g3ab"), ("sg13_lv_pmos", "g3a")}
+    assert {device[2] for device in long} == {"n3b"}
+    short = [device for device in keeper if device not in long]
+    assert sorted(device[3] for device in short) == ["n3", "n3", "qb", "qb"]
+    assert {device[4] for device in short if device[3] == "n3"} == {"VDD", "VSS"}
+    inner = {device[4] for device in long}
+    assert {device[2] for device in short if device[3] == "qb"} == inner and not inner & {"n3b", "VDD", "VSS"}
+
+
+def test_the_late_clock_bridges_ce_a_and_ce_b_only(devices):
+    bridges = [device for device in devices if device[3] in ("g3a", "g3ab") and device[0].startswith(("xcea.", "xceb."))]
+    assert sorted(device[0] for device in bridges) == ["xcea.xnx", "xcea.xpx", "xceb.xnx", "xceb.xpx"]
+    assert not [device for device in devices if device[0].startswith("xcec.") and device[3] in ("g3a", "g3ab")]
+
+
+def test_ce_b_and_ce_c_drive_only_in_hold(devices):
+    """Their devices at the rails are the clock devices, on while GATE is low."""
+    for name, clock in (("xceb", "g1b"), ("xcec", "g2b")):
+        rails = [device for device in devices if device[0].startswith(f"{name}.") and {device[2], device[4]} & {"VDD", "VSS"}]
+        assert sorted((device[1], device[3]) for device in rails) == [("sg13_lv_nmos", clock), ("sg13_lv_pmos", "GATE")], name
 
 
 def reached(devices, net):
@@ -132,15 +153,24 @@ def chain(devices, net):
     return seen
 
 
-def test_branch_three_has_two_clock_chains(devices):
+def test_the_late_clock_comes_from_the_gate_pin_through_a_slow_stage(devices):
     cg_inv1 = {device[3] for device in devices if device[0].startswith("xcginv1.")} - {"n3"}
-    tg3_side = {device[3] for device in devices if device[0].startswith(("xtg3.", "xcginv2."))} - {"qb"}
+    cg_inv2 = {device[3] for device in devices if device[0].startswith("xcginv2.")} - {"qb"}
+    tg3 = {device[3] for device in devices if device[0].startswith("xtg3.")}
     assert cg_inv1 == {"g3a", "g3ab"}
-    assert tg3_side == {"g3", "g3b"}
-    early = set().union(*(chain(devices, net) for net in tg3_side))
-    late = set().union(*(chain(devices, net) for net in cg_inv1))
-    assert not early & late
-    assert len([net for net in late if not net.startswith("x")]) > len([net for net in early if not net.startswith("x")])
+    assert cg_inv2 == {"g3a", "g3ab", "g3b", "GATE"}
+    assert tg3 == {"GATE", "g3b"}
+    assert chain(devices, "g3a") == {"g3a", "g3ab", "g3d", "g3b", "g3e"}
+    slow = [device for device in devices if device[0] == LATE]
+    assert len(slow) == 1 and slow[0][2:5] == ("g3d", "g3e", "VSS") and microns(slow[0][6]["l"]) >= 3.0
+    # the long gate hangs on an inverter of its own, not on g3b, which clocks TG3
+    assert not [device for device in devices if device[3] == "g3b" and microns(device[6]["l"]) > 0.13]
+
+
+def test_cg_inv2_is_off_while_gate_is_high(devices):
+    """Its hold devices sit at the rails: the NMOS on g3b and the PMOS on GATE, both off while GATE is high."""
+    rails = [device for device in devices if device[0].startswith("xcginv2.") and {device[2], device[4]} & {"VDD", "VSS"}]
+    assert sorted((device[1], device[3]) for device in rails) == [("sg13_lv_nmos", "g3b"), ("sg13_lv_pmos", "GATE")]
 
 
 @pytest.mark.parametrize("value", [0, 1])

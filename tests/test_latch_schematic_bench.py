@@ -3,7 +3,7 @@
 import pytest
 
 from char.errors import CharError
-from study.latch_prelayout import bench, function, margin, match, retention
+from study.latch_prelayout import bench, capture
 
 VDD = 1.2
 NAMES = ["q", "n1"]
@@ -57,14 +57,31 @@ def test_stimulus_is_checked():
         bench.levels(None)
 
 
-def test_variants():
+def test_ways_of_regenerating():
     text = bench.schematic()
-    assert "XKEEP" in text and "XKEEP" not in bench.variant("no_keeper")
-    assert "XG3D1 GATE g3d1" in bench.variant("late_tg3")
-    with pytest.raises(CharError, match="unknown variant"):
-        bench.variant("faster")
-    with pytest.raises(CharError, match="exactly one"):
-        bench.without(text, "XNOTHERE")
+    assert capture.way("bridge") == text
+    loop = capture.way("loop")
+    assert "CKB" in text and not any(line.split()[:1] in (["XNX"], ["XPX"]) for line in loop.splitlines())
+    assert text.count("\nX") - loop.count("\nX") == 4
+    regenerator = capture.way("regenerator")
+    assert "XRGNC n3 g3a" in regenerator and "XNX" not in regenerator
+    with pytest.raises(CharError, match="unknown way"):
+        capture.way("faster")
+    with pytest.raises(CharError, match="four bridge"):
+        capture.way("loop", loop)
+
+
+def test_flattened_names_follow_signoff():
+    text = capture.flat(bench.schematic())
+    lines = [line.split() for line in text.splitlines() if "sg13_lv" in line]
+    assert len(lines) == 74
+    names = {net for words in lines for net in words[1:5]}
+    assert {"xcea_pm", "xceb_nm2", "xkeep_nm1", "n3b", "qb"} <= names
+    assert all(words[0][0].lower() == "x" for words in lines)
+    with pytest.raises(CharError, match="no .subckt"):
+        capture.flat(bench.schematic(), "other")
+    with pytest.raises(CharError, match="does not define"):
+        capture.flat(bench.schematic().replace("VSS sfg_dlhq_1_cea\n", "VSS sfg_dlhq_1_nothere\n"))
 
 
 def test_schematic_with_other_ports_fails(tmp_path):
@@ -74,81 +91,3 @@ def test_schematic_with_other_ports_fails(tmp_path):
         bench.schematic(wrong)
     with pytest.raises(CharError, match="missing"):
         bench.schematic(tmp_path / "none.spice")
-
-
-def rows(new, outcomes):
-    """Window rows from (offset in ps, value stored, clean)."""
-    return [(new, offset * 1e-12, value, tidy) for offset, value, tidy in outcomes]
-
-
-def test_window_is_judged():
-    found = function.judge(rows(1, [(-100, 1, True), (-80, 1, False), (-60, None, False), (-40, 0, False),
-                                    (-20, 0, True), (0, 0, True)]))
-    assert found["setup"] == pytest.approx(100e-12)
-    assert found["setup_captured"] == pytest.approx(80e-12)
-    assert found["hold"] == pytest.approx(-20e-12)
-    assert found["disagreements"] == 1
-
-
-@pytest.mark.parametrize("outcomes, why", [
-    ([(-100, 0, True), (0, 0, True)], "earliest"),
-    ([(-100, 1, True), (0, 1, True)], "latest"),
-    ([(-100, 1, True)], "at least two"),
-])
-def test_window_too_narrow_fails(outcomes, why):
-    with pytest.raises(CharError, match=why):
-        function.judge(rows(1, outcomes))
-
-
-def test_refined_steps_only_where_needed():
-    coarse = rows(0, [(-40, 0, True), (-20, 0, True), (0, None, False), (20, 1, True), (40, 1, True)])
-    assert [round(offset * 1e12) for offset in function.refined(coarse)] == [-15, -10, -5, 5, 10, 15]
-
-
-def test_pulse_on_q_is_not_clean():
-    times = [0, 1, 2, 3, 4]
-    assert function.clean(times, [0, 0.6, 1.2, 1.2, 1.2], 0, 1, VDD)
-    assert not function.clean(times, [0, 1.2, 0.4, 1.2, 1.2], 0, 1, VDD)
-    assert not function.clean(times, [0, 0.3, 0, 0, 0], 0, 0, VDD)
-
-
-def test_sequence_check_reports_a_wrong_q():
-    times = [0.0, 30e-9]
-    waves = {node: (times, [0.0, 0.0]) for node in ["q", "d", "gate", *bench.STORAGE]}
-    failed = function.check_sequence(waves, VDD)
-    assert any(line.startswith("Q is") for line in failed)
-    assert any("crosses mid-rail 0 times" in line for line in failed)
-
-
-def test_margin_needs_every_figure():
-    values = {f"d_{node}_{edge}": 1e-10 for node in ("n1", "n2", "n3", "n3b") for edge in ("rise", "fall")}
-    values |= {"t_g1": 1e-10, "t_g2": 1e-10, "t_g3a": 5e-10, "t_g3": 1e-10, "t_g1_10": 1.2e-10, "t_g2_10": 1.2e-10}
-    with pytest.raises(KeyError):
-        margin.figures(values)
-    values["t_g3a_90"] = 4.8e-10
-    assert margin.figures(values)["margin"] == pytest.approx(4e-10)
-
-
-def test_mismatch():
-    assert match.mismatch(101e-12, 99e-12) == pytest.approx(2.0)
-
-
-def test_nodesets_must_hold_the_latch(tmp_path):
-    with pytest.raises(CharError, match="missing"):
-        retention.nodesets(tmp_path / "none.ic")
-    path = tmp_path / "settled.ic"
-    path.write_text("* Intermediate Transient Solution\n.ic v(q) = 1.2\n")
-    with pytest.raises(CharError, match="latch"):
-        retention.nodesets(path)
-    path.write_text(".ic v(q) = 1.2\n.ic v(xdut.n3b) = 0\n")
-    assert retention.nodesets(path) == [".nodeset v(q) = 1.2", ".nodeset v(xdut.n3b) = 0"]
-
-
-def test_retention_distance_from_rail():
-    values = {f"level_{node}": level * VDD for node, level in (bench.levels(1) | {"q": 1}).items()}
-    values["level_n3b"] = 0.06
-    distance = retention.distances(values, 1, VDD)
-    assert distance["n3b"] == pytest.approx(5.0)
-    del values["level_qb"]
-    with pytest.raises(KeyError):
-        retention.distances(values, 1, VDD)

@@ -1,13 +1,12 @@
-import os
 import pathlib
 import re
-import subprocess
-import sys
 
 import pytest
 
 from char import corners, spice
 from study import retention
+
+from deck import ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 VDD = 1.08
@@ -66,16 +65,6 @@ def test_nothing_to_judge_fails():
         retention.worst({})
 
 
-def ngspice(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spice.startup())
-    (folder / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"})
-    assert done.returncode == 0, done.stdout[-2000:]
-    return done.stdout
-
-
 def value(text, name):
     match = re.search(rf"^{name} = (\S+)", text, re.M)
     assert match, f"ngspice printed no {name}"
@@ -83,20 +72,27 @@ def value(text, name):
 
 
 def test_keeper_against_the_leakage_it_beats_at_ss(tmp_path):
-    """By hand: a stored 0 on n3b sits at (off cg-inv1 PMOS stack + off keeper PMOS) / keeper NMOS conductance."""
+    """By hand: a stored 0 on n3b sits at (off cg-inv1 PMOS stack + off keeper PMOS stack) / keeper NMOS conductance.
+
+    In hold the keeper's NMOS is the n3 and qb devices, both on, in series with its long device (gate g3ab high) next
+    to n3b, and its PMOS is two off devices in series with its long device (g3a low, on); cg-inv1's PMOS are both off."""
     netlist = ROOT / "build" / "extracted" / "sfg_dlhq_1.spice"
     if not netlist.is_file():
         raise FileNotFoundError(f"{netlist} is made by make; run make before the tests")
     header = spice.header(corners.corner("ss"))
     devices = header + """
-* keeper NMOS on, 1 mV across it
-xkn kd vdd 0 0 sg13_lv_nmos w=0.3u l=1.0u ng=1 m=1
+* keeper NMOS on, 1 mV across it: the n3 device at the rail, the qb device, the long device next to n3b
+xka k1 vdd 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xkb k2 vdd k1 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xkl kd vdd k2 0 sg13_lv_nmos w=0.3u l=1.0u ng=1 m=1
 vkd kd 0 1m
 * cg-inv1 PMOS stack off, into n3b near 0
-xpa pm vdd vdd vdd sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
-xpc 0 vdd pm vdd sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
-* keeper PMOS off
-xkp 0 vdd vdd vdd sg13_lv_pmos w=0.3u l=1.0u ng=1 m=1
+xpa pm vdd vdd vdd sg13_lv_pmos w=0.46u l=0.13u ng=1 m=1
+xpc 0 vdd pm vdd sg13_lv_pmos w=0.46u l=0.13u ng=1 m=1
+* keeper PMOS: the n3 and qb devices off, the long device next to n3b on
+xqa q1 vdd vdd vdd sg13_lv_pmos w=0.46u l=0.13u ng=1 m=1
+xqb q2 vdd q1 vdd sg13_lv_pmos w=0.46u l=0.13u ng=1 m=1
+xql 0 0 q2 vdd sg13_lv_pmos w=0.46u l=1.0u ng=1 m=1
 vdd vdd 0 {vdd}
 .control
 op

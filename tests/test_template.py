@@ -13,7 +13,7 @@ def test_template_keeps_every_rule():
 def test_template_numbers():
     t = TEMPLATE
     assert (t.height, t.site_width, t.rail_width) == (5040, 480, 440)
-    assert (t.nwell_bottom, t.nwell_top, t.nwell_overhang) == (2400, 5430, 240)
+    assert (t.nwell_bottom, t.nwell_top, t.nwell_overhang) == (2500, 5430, 240)
     assert t.psd_band == (2700, 4860) and t.psd_strip == (-180, 180)
     assert [t.m1_track(k) for k in t.signal_tracks()] == [210 + 420 * k for k in range(1, 11)]
     assert [t.m2_track(k) for k in range(3)] == [240, 720, 1200]
@@ -24,8 +24,9 @@ PAST = [
     ("nwell_top", 5425, "NW.e"),
     ("nwell_overhang", 235, "NW.e"),
     ("nwell_bottom", 2395, "NW.d"),
-    ("nmos_top_limit", 2095, "NW.d"),
-    ("pmos_bottom_limit", 2705, "NW.c"),
+    ("nwell_bottom", 2440, "nBuLay"),
+    ("nmos_top_limit", 2195, "NW.d"),
+    ("pmos_bottom_limit", 2805, "NW.c"),
     ("pmos_bottom_limit", 2995, "pSD.i"),
     ("pmos_top", 4565, "pSD.i"),
     ("nmos_bottom", 475, "pSD.j"),

@@ -204,8 +204,8 @@ def test_least_picks_the_lower_in_either_order():
         upset.least({})
 
 
-def found(latch, stored, item, charge):
-    return upset.Found(latch, stored, item, charge, ())
+def found(latch, stored, item, charge, when="hold"):
+    return upset.Found(latch, stored, item, charge, (), when)
 
 
 def every(charges):
@@ -215,6 +215,8 @@ def every(charges):
     entries += [found("sg13g2_dlhq_1", stored, ("qint",), 6.0) for stored in (0, 1)]
     for entry in entries:
         entry.critical_fc = charges.get((entry.stored, entry.item), entry.critical_fc)
+    entries += [found("sfg_dlhq_1", stored, item, charges.get(("window", stored, item), 100.0), "window")
+                for stored in (0, 1) for item in upset.WINDOW_NETS]
     return entries
 
 
@@ -234,6 +236,26 @@ def test_pairs_do_not_count_as_single_strikes_and_the_unprotected_pair_gates_not
     assert values["dlhq_dnu_qcrit_fc"] == 30.0
     assert values["dlhq_n3b_qb_qcrit_fc"] == 2.0
     assert values["dlhq_n1_n2_safe_us"] == upset.SAFE_WINDOW_US
+
+
+def test_window_strikes_give_their_own_least_in_either_order_and_leave_dlhq_snu_alone():
+    one, setters = upset.figures(every({("window", 0, ("n1",)): 10.0, ("window", 1, ("n3",)): 16.0}), {0: None, 1: None})
+    two, _ = upset.figures(every({("window", 0, ("n1",)): 16.0, ("window", 1, ("n3",)): 10.0}), {0: None, 1: None})
+    assert one["dlhq_window_qcrit_fc"] == two["dlhq_window_qcrit_fc"] == 10.0
+    assert setters["dlhq_window_qcrit_fc"].item == ("n1",) and setters["dlhq_window_qcrit_fc"].when == "window"
+    assert one["dlhq_snu_qcrit_fc"] == two["dlhq_snu_qcrit_fc"] == 100.0
+
+
+def test_figures_without_the_window_strikes_fail():
+    entries = [entry for entry in every({}) if entry.when == "hold"]
+    with pytest.raises(UpsetError):
+        upset.figures(entries, {0: None, 1: None})
+
+
+def test_the_window_strike_falls_before_the_late_close_and_is_watched_past_it():
+    data, gate, hit, judge = upset.timeline(upset.WINDOW, 0, 1, 1.08)
+    fall = gate[-1][0] - upset.RAMP_NS * 1e-9
+    assert hit - fall == pytest.approx(0.6e-9) and judge - fall > 4.5e-9
 
 
 def test_figures_without_the_safe_watch_fail():
@@ -378,6 +400,14 @@ def test_table_gives_each_net_a_row_and_each_corner_and_value_a_column():
     qb = next(line for line in lines if line.split()[1:2] == ["qb"])
     assert "45 (n3b qb)" in qb and "none" in qb and "37 (n3b)" in qb and "not struck" in qb
     assert lines.index(qb) < next(k for k, line in enumerate(lines) if "n1, qb" in line)
+
+
+def test_table_keeps_a_window_strike_apart_from_the_same_net_in_hold():
+    tt = {"found": [{"latch": "sfg_dlhq_1", "stored": 0, "item": ["n1"], "critical_fc": 100.0, "flipped": []},
+                    {"latch": "sfg_dlhq_1", "stored": 0, "item": ["n1"], "critical_fc": 11.0, "flipped": ["Q"], "when": "window"}]}
+    lines = upset.table({"tt": tt}).split("\n")
+    assert [line.split()[2:] for line in lines if line.split()[1:2] == ["n1"]] == [["none", "not", "struck"]]
+    assert any("after the GATE fall" in line and "11 (Q)" in line for line in lines)
 
 
 def test_table_of_nothing_fails():

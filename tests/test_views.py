@@ -42,6 +42,6 @@ def test_lef_script_of_the_tap_has_only_supplies():
 
 def test_variants_take_the_odd_values_next_to_each_end():
     assert variants.ENDS == ("low", "high", "odd_low", "odd_high")
-    assert variants.parameters("sfg_dlhq_1", "odd_low") == {"wn_out": 0.305, "wp_out": 0.305, "l_keeper": 0.505}
-    assert variants.parameters("sfg_dlhq_1", "odd_high") == {"wn_out": 0.735, "wp_out": 1.115, "l_keeper": 1.995}
+    assert variants.parameters("sfg_dlhq_1", "odd_low") == {"wn_out": 0.305, "wp_out": 0.305, "l_keeper": 0.505, "l_delay": 3.005}
+    assert variants.parameters("sfg_dlhq_1", "odd_high") == {"wn_out": 1.495, "wp_out": 1.555, "l_keeper": 1.995, "l_delay": 7.995}
     assert variants.parameters("sfg_tap_1", "odd_high") == {"width": 4.32}

@@ -1,27 +1,43 @@
-"""sfg_dlhq_1: the hardened latch, as one row of stages from the n3b cluster on the left to qb on the right.
+"""sfg_dlhq_1: the hardened latch, as one row of stages between tie bars, with the n3b cluster at the left end and
+C3, which drives qb, at the right end.
 
-Tie bars bound each storage cluster. D and GATE enter every branch through its own pin piece,
-which the router of the block joins, so no internal net carries D or GATE to two branches.
+The stage builders take the latch's net names from a Nets record, so that a flip-flop can draw its master and slave
+from the same stages with its own names and clocks. D and GATE enter their stages through pin pieces that the row
+joins on Metal2 spines of their own.
 """
 
+import dataclasses
+
 from ..pcell import Param, SfgCell
-from ..primitives import c_element, clocked_inverter, compile_row, flipped, inverter, joined, keeper, slow_fall, slow_rise, transmission_gate
-from ..stack import contact, gate, tie
+from ..primitives import c_element, clocked_inverter, compile_row, flipped, inverter, joined, transmission_gate
+from ..stack import THROUGH, contact, gate, tie
 
 # device widths in nm, as in cells/sfg_dlhq_1.spice
-MAIN = (500, 760)        # input inverters, TG1 to TG3, CE_A, cg-inv1 and cg-inv2, C3
-SMALL = (300, 460)       # TG4, TG5, CE_B, CE_C, n1b and n2b, the first clock inverters
-CLOCK = (400, 600)       # second clock inverters
-DELAY = (300, 300)       # slow-rise stage of the late clock
-DELAY_LAST = (300, 460)  # slow-fall stage and the last two inverters of the late clock
-DELAY_SERIES = 4         # devices in series in the slow-rise and slow-fall stages
+MAIN = (500, 760)        # input inverters, TG1 to TG3, CE_A, CE_B, CE_C, cg-inv2, the late clock's two inverters
+SMALL = (300, 460)       # clock inverters, n1b and n2b, cg-inv1, C3, the inverter before the late clock's slow stage
 INPUT_3 = (390, 760)     # branch 3's input inverter
-CLOCK_3 = (300, 760)     # branch 3's second clock inverter
+KEEPER = (300, 460)
+LATE_P = 760             # PMOS of the late clock's slow stage, which rises fast
 
 
-def _inverter(a, y, size, flip=False):
-    slots = inverter(a, y, *size)
-    return flipped(slots) if flip else slots
+@dataclasses.dataclass(frozen=True)
+class Nets:
+    """The net names of one latch: its storage nodes, its data and clock inputs, and its late clock."""
+
+    n1: str = "n1"
+    n2: str = "n2"
+    n3: str = "n3"
+    n1b: str = "n1b"
+    n2b: str = "n2b"
+    n3b: str = "n3b"
+    qb: str = "qb"
+    qs: str = "qs"
+    late: str = "g3a"      # high while the latch is open and for a window after it closes
+    late_b: str = "g3ab"
+    prefix: str = ""       # of the inner nodes of the stacks
+
+    def inner(self, name):
+        return f"{self.prefix}{name}"
 
 
 def _pin(slots, net):
@@ -31,44 +47,83 @@ def _pin(slots, net):
     return slots
 
 
-def _branch_clock(k):
-    """GATE -> gkb -> gk."""
-    return joined(_inverter("GATE", f"g{k}b", SMALL, flip=True), _inverter(f"g{k}b", f"g{k}", CLOCK_3 if k == 3 else CLOCK))
+def front(data, clock, clock_b, di, out, size=MAIN, input_size=MAIN):
+    """A branch's clock inverter, its input inverter and its write TG: data -> di -> out while clock is high."""
+    return joined(flipped(inverter(clock, clock_b, *SMALL)), inverter(data, di, *input_size),
+                  transmission_gate(di, out, clock, clock_b, *size))
 
 
-def _copy(k, other):
-    """Branch k: input, TG k, the branch clock, the hold TG back from nka, and the C-element that drives nka.
+def ce_a(nets):
+    """CE_A (n1, n2 -> n3), whose n2 devices the late clock bridges; the bridge shares the inner node's second contact."""
+    middle = (nets.inner("xcea_nm"), nets.inner("xcea_pm"))
+    return [contact("VSS", "VDD"), gate(nets.n1, nets.n1, *MAIN), contact(*middle), gate(nets.n2, nets.n2, *MAIN),
+            contact(nets.n3, nets.n3), gate(nets.late, nets.late_b, *MAIN), contact(*middle)]
 
-    The clock inverters sit between the two TGs, so gk and gkb reach each TG's split gate from beside it.
+
+def ce_held(a, b, y, enable, enable_b, inner, bridge=None):
+    """An inverting C-element of a and b that drives y only while enable is high and enable_b low (in hold); a's
+    devices are next to y.
+
+    The two clock devices stand in slots of their own, so that each gate's bar spans the band: enable_b is a pin
+    (GATE) that runs on the band's lowest track. With bridge = (on, on_b), devices on those nets bridge a's, so it
+    acts as an inverter of b while on is high; the bridge shares the inner nodes' second contact.
     """
-    n, na, gk, gkb = f"n{k}", f"n{k}a", f"g{k}", f"g{k}b"
-    return joined(
-        _pin(inverter("D", f"di{k}", *MAIN), "D"),
-        transmission_gate(f"di{k}", n, gk, gkb, *MAIN),
-        _branch_clock(k),
-        transmission_gate(n, na, gkb, gk, *SMALL),
-        flipped(c_element((f"{other}b", "n3"), na, *SMALL)),
-    )
+    clocked, middle = inner + "_nm1", (inner + "_nm2", inner + "_pm2")
+    slots = [contact("VSS", None), gate(enable, None, MAIN[0], 0), contact(clocked, "VDD"), gate(None, enable_b, 0, MAIN[1]),
+             contact(clocked, THROUGH), gate(b, b, *MAIN)]
+    slots += [contact(*middle)] if bridge else []
+    slots += [gate(a, a, *MAIN), contact(y, y)]
+    if bridge:
+        slots += [gate(*bridge, *MAIN), contact(*middle)]
+    return slots
 
 
-def slots(wn_out, wp_out, l_keeper):
-    """The latch's row of slots; sizes in nm."""
-    late_clock = joined(
-        slow_rise("GATE", "g3a1", *DELAY, DELAY_SERIES), flipped(slow_fall("g3a1", "g3a2", *DELAY_LAST, DELAY_SERIES)),
-        _inverter("g3a2", "g3ab", DELAY_LAST), _inverter("g3ab", "g3a", DELAY_LAST, flip=True))
-    n3b_cluster = joined(flipped(clocked_inverter("n3", "n3b", "g3a", "g3ab", *MAIN)), keeper("qb", "n3b", 300, l_keeper))
-    copy1 = _copy(1, "n2")
-    centre = joined(_inverter("n1", "n1b", SMALL, flip=True), c_element(("n1", "n2"), "n3", *MAIN),
-                    flipped(_inverter("n2", "n2b", SMALL, flip=True)))
-    copy2 = flipped(_copy(2, "n1"))
-    output = joined(
-        _pin(inverter("D", "di3", *INPUT_3), "D"), transmission_gate("di3", "qs", "g3", "g3b", *MAIN), _branch_clock(3),
-        flipped(clocked_inverter("qb", "qs", "g3b", "g3", *MAIN)),
-        [contact("VSS", "VDD"), gate("qs", "qs", wn_out, wp_out), contact("Q", "Q", pin="top"), gate("qs", "qs", wn_out, wp_out),
-         contact("VSS", "VDD")])
-    qb_cluster = c_element(("n1a", "n2a", "n3b"), "qb", *MAIN)
-    return joined(late_clock, [tie()], n3b_cluster, [tie()], copy1, [tie()], centre, [tie()], copy2, [tie()], output, [tie()],
-                  qb_cluster, [tie()])
+def held_inverter(a, y, hold, late, inner):
+    """cg-inv2: an inverter of a into y behind two series devices on each side, on in hold (hold = (g3b, GATE), at the
+    rails) and once the late clock has closed (late = (g3ab, g3a), next to y). As in ce_held, the hold devices stand
+    in slots of their own, so that the GATE bar spans the band and reaches GATE's own track."""
+    clocked = inner + "_nm1"
+    return [contact("VSS", None), gate(hold[0], None, MAIN[0], 0), contact(clocked, "VDD"), gate(None, hold[1], 0, MAIN[1]),
+            contact(clocked, THROUGH), gate(a, a, *MAIN), gate(*late, *MAIN), contact(y, y)]
+
+
+def keeper(nets, length):
+    """The n3b keeper: an inverting C-element of n3 and qb behind a long device on each side next to n3b, which the
+    late clock turns on in hold."""
+    return [contact("VSS", "VDD"), gate(nets.n3, nets.n3, *KEEPER), gate(nets.qb, nets.qb, *KEEPER),
+            gate(nets.late_b, nets.late, *KEEPER, length=length), contact(nets.n3b, nets.n3b)]
+
+
+def late_clock(clock, clock_b, early, slow, late, late_b, length):
+    """slow rises at once through a PMOS on clock_b and falls late through a long NMOS on early = !clock, an inverter
+    of its own, so that the long gate loads neither clock_b nor what clock_b drives; late_b = !slow and late = !late_b
+    give the late clock sharp edges."""
+    return joined(flipped(inverter(clock, early, *SMALL)),
+                  [gate(early, None, SMALL[0], 0, length=length), contact(slow, slow), gate(None, clock_b, 0, LATE_P),
+                   contact("VSS", "VDD"), gate(slow, slow, *MAIN), contact(late_b, late_b)],
+                  inverter(late_b, late, *MAIN))
+
+
+def slots(wn_out, wp_out, l_keeper, l_delay):
+    """The latch's row of slots; sizes in nm.
+
+    The n3b cluster has tie bars of its own at the left end, C3 (qb) has its own in the middle, and the resilient
+    cell shares its ring with branch 2's front at the right end. The output stage stands left of the fronts, where
+    its pin's access track is clear of the D spine.
+    """
+    nets = Nets()
+    n3b_cluster = joined(keeper(nets, l_keeper), flipped(clocked_inverter(nets.n3, nets.n3b, nets.late, nets.late_b, *SMALL)))
+    clock = late_clock("GATE", "g3b", "g3e", "g3d", nets.late, nets.late_b, l_delay)
+    output = [contact("VSS", "VDD"), gate(nets.qs, nets.qs, wn_out, wp_out), contact("Q", "Q", pin="top")]
+    front3 = joined(front("D", "GATE", "g3b", "di3", nets.qs, input_size=INPUT_3),
+                    flipped(held_inverter(nets.qb, nets.qs, ("g3b", "GATE"), (nets.late_b, nets.late), nets.inner("xcginv2"))))
+    qb_cluster = c_element((nets.n1, nets.n2, nets.n3b), nets.qb, *SMALL)
+    resilient = joined(
+        ce_held(nets.n1b, nets.n3, nets.n2, "g2b", "GATE", "xcec"),
+        inverter(nets.n1, nets.n1b, *SMALL), flipped(inverter(nets.n2, nets.n2b, *SMALL)),
+        ce_held(nets.n2b, nets.n3, nets.n1, "g1b", "GATE", "xceb", bridge=(nets.late, nets.late_b)), flipped(ce_a(nets)))
+    return joined([tie()], n3b_cluster, [tie()], clock, output, front3, front("D", "GATE", "g1b", "di1", nets.n1), [tie()],
+                  qb_cluster, [tie()], front("D", "GATE", "g2b", "di2", nets.n2), resilient, [tie()])
 
 
 # D and GATE reach their branches along Metal2 spines at the band's top and bottom tracks, which are part of the pins
@@ -78,15 +133,16 @@ PIN_SPINES = {"D": (10,), "GATE": (1,)}
 class Dlhq(SfgCell):
     NAME = "sfg_dlhq_1"
     PARAMS = (
-        Param("wn_out", "NMOS width of each of the two output fingers", 0.50, 0.30, 0.74),
-        Param("wp_out", "PMOS width of each of the two output fingers", 0.76, 0.30, 1.12),
-        Param("l_keeper", "channel length of the n3b keeper", 1.00, 0.50, 2.00),
+        Param("wn_out", "NMOS width of the output stage", 1.00, 0.30, 1.50),
+        Param("wp_out", "PMOS width of the output stage", 1.52, 0.30, 1.56),
+        Param("l_keeper", "channel length of the n3b keeper's two long devices", 1.00, 0.50, 2.00),
+        Param("l_delay", "channel length of the late clock's slow NMOS", 5.00, 3.00, 8.00),
     )
     PINS = {"D": "input", "GATE": "input", "Q": "output"}
     LEF_CLASS = "CORE"
-    SCHEMATIC_WIDTHS = {"XQN1": "wn_out", "XQN2": "wn_out", "XQP1": "wp_out", "XQP2": "wp_out"}
-    SCHEMATIC_LENGTHS = {"sfg_dlhq_1_keeper/XP": "l_keeper", "sfg_dlhq_1_keeper/XN": "l_keeper"}
+    SCHEMATIC_WIDTHS = {"XQN": "wn_out", "XQP": "wp_out"}
+    SCHEMATIC_LENGTHS = {"sfg_dlhq_1_keeper/XPL": "l_keeper", "sfg_dlhq_1_keeper/XNL": "l_keeper", "XG3DN": "l_delay"}
 
     @classmethod
-    def draw(cls, canvas, wn_out, wp_out, l_keeper):
-        compile_row(canvas, slots(wn_out, wp_out, l_keeper), labels=("D", "GATE", "Q"), own_tracks=PIN_SPINES)
+    def draw(cls, canvas, wn_out, wp_out, l_keeper, l_delay):
+        compile_row(canvas, slots(wn_out, wp_out, l_keeper, l_delay), labels=("D", "GATE", "Q"), own_tracks=PIN_SPINES)

@@ -6,7 +6,6 @@ that is missing or not a finite number fails the bench instead of reading as zer
 """
 
 import math
-import re
 import shutil
 from pathlib import Path
 
@@ -18,9 +17,9 @@ NETLIST = ROOT / "cells/sfg_dlhq_1.spice"
 WORK = ROOT / "build/latch_prelayout"
 CELL = "sfg_dlhq_1"
 PORTS = ("D", "GATE", "Q", "VDD", "VSS")
-STORAGE = ("n1", "n1a", "n1b", "n2", "n2a", "n2b", "n3", "n3b", "qb", "qs")
+STORAGE = ("n1", "n1b", "n2", "n2b", "n3", "n3b", "qb", "qs")
 # level of each storage node while the latch holds Q = 1
-HOLDING_ONE = {"n1": 0, "n1a": 0, "n1b": 1, "n2": 0, "n2a": 0, "n2b": 1, "n3": 1, "n3b": 0, "qb": 1, "qs": 0}
+HOLDING_ONE = {"n1": 0, "n1b": 1, "n2": 0, "n2b": 1, "n3": 1, "n3b": 0, "qb": 1, "qs": 0}
 SLEW, LOAD = 0.1e-9, 10e-15
 
 
@@ -152,55 +151,3 @@ def at(times, values, time):
             share = (time - times[k - 1]) / (times[k] - times[k - 1])
             return values[k - 1] + share * (values[k] - values[k - 1])
     return values[-1]
-
-
-# Netlist edits for the benches
-
-def without(text, instance):
-    """The schematic with one instance line of the latch removed; the instance must be there exactly once."""
-    pattern = re.compile(rf"(?im)^{re.escape(instance)}\s[^\n]*\n")
-    if len(pattern.findall(text)) != 1:
-        raise CharError(f"the schematic does not hold exactly one instance {instance}")
-    return pattern.sub("", text)
-
-
-# the TG3 and cg-inv2 clock of branch 3, and the same clock behind the two slow stages of the cg-inv1 chain
-PLAIN_TG3_CLOCK = """XG3BN g3b GATE VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XG3BP g3b GATE VDD VDD sg13_lv_pmos w=0.46u l=0.13u ng=1 m=1
-"""
-LATE_TG3_CLOCK = """XG3D1 GATE g3d1 VDD VSS sfg_dlhq_1_slowrise
-XG3D2 g3d1 g3d2 VDD VSS sfg_dlhq_1_slowfall
-XG3BN g3b g3d2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XG3BP g3b g3d2 VDD VDD sg13_lv_pmos w=0.46u l=0.13u ng=1 m=1
-"""
-# the n3b keeper as an inverting C-element of qb and n3, so that qb alone can't move n3b
-C_KEEPER = """.subckt sfg_dlhq_1_ckeeper A B Y VDD VSS
-XPA pm A VDD VDD sg13_lv_pmos w=0.30u l=1.0u ng=1 m=1
-XPB Y B pm VDD sg13_lv_pmos w=0.30u l=1.0u ng=1 m=1
-XNA nm A VSS VSS sg13_lv_nmos w=0.30u l=1.0u ng=1 m=1
-XNB Y B nm VSS sg13_lv_nmos w=0.30u l=1.0u ng=1 m=1
-.ends sfg_dlhq_1_ckeeper
-
-"""
-VARIANTS = ("no_keeper", "late_tg3", "c_keeper")
-
-
-def variant(name=None, netlist=NETLIST):
-    """The schematic, or one of VARIANTS of it: without the n3b keeper, with TG3 and cg-inv2 closing late, or with
-    the keeper as a C-element of qb and n3."""
-    text = schematic(netlist)
-    if name is None:
-        return text
-    if name == "no_keeper":
-        return without(text, "XKEEP")
-    if name == "late_tg3":
-        if text.count(PLAIN_TG3_CLOCK) != 1:
-            raise CharError("the schematic does not hold the plain TG3 clock inverter exactly once")
-        return text.replace(PLAIN_TG3_CLOCK, LATE_TG3_CLOCK)
-    if name == "c_keeper":
-        keeper = "XKEEP qb n3b VDD VSS sfg_dlhq_1_keeper\n"
-        if text.count(keeper) != 1:
-            raise CharError("the schematic does not hold the n3b keeper exactly once")
-        text = text.replace(keeper, "XKEEP qb n3 n3b VDD VSS sfg_dlhq_1_ckeeper\n")
-        return text.replace(f".subckt {CELL} ", f"{C_KEEPER}.subckt {CELL} ", 1)
-    raise CharError(f"unknown variant {name!r}; the variants are {', '.join(VARIANTS)}")

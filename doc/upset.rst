@@ -27,8 +27,9 @@ netlist, and the level of every net from a first run that strikes nothing.
 Each ngspice process serves one corner and one stored value, and its transient is cut into slots.
 A slot writes the latch with GATE high, closes it with D moving to the other level 0.5 ns later,
 waits for the late cg-inv1 clock to settle, strikes, and judges some ns later. The next slot writes
-the latch again, so every strike starts from the same hold state, and a run fails if any storage
-node or Q is more than 10% of VDD from its rail just before its strike. For the second version of
+the latch again, so every strike starts from the same hold state. If any storage node or Q is
+more than 10% of VDD from its rail just before its strike, the latch has not held its state and
+the strike counts as an upset whatever its charge, so such a latch reads 0 fC. For the second version of
 sfg_dlhq_1 the slot is 10.7 ns: GATE high for 1.0 ns (the least GATE pulse is 0.75 ns at ss),
 the strike 4.5 ns after the GATE fall (the late clock closes about 3.4 ns after it at ss), and
 the judgement 5 ns after the strike. For the first version it was 13.7 ns (2.5 ns, 6 ns and 5 ns,
@@ -39,7 +40,8 @@ after the GATE fall, and watches 6 ns, past the late close (finding 16 of doc/de
 While g3a is high, n1 and n3 are a plain cross-coupled pair that decides every copy. Their least
 charge is printed as ``dlhq_window_qcrit_fc`` for the record; no row gates it, and the weakness is
 on the pending list. 0.6 ns is the earliest strike at which qb and qs, kicked by the GATE fall,
-are back within 10% of their rails at ss, so that the run's check before the strike holds.
+are back within 10% of their rails at ss, so that no window strike counts as an upset before it
+lands.
 
 Every internal net (every net with a diffusion that is no pin, 43 in the first version and 42 in
 the second) is struck
@@ -181,6 +183,11 @@ and 13 fC against 28 and 23 fC); that change was measured and its cause has not 
 paper admits this pair, and the spacing below is the design's answer to it. n1 and n3,
 struck inside the late-clock window, turn every copy and Q at 30 to 55 fC, which is the weakness
 that finding 16 of doc/design_review.rst names; it is on the pending list.
+
+The fault cut_c3_feedback, redrawn for the second version, takes cg-inv2's output off qs. qs then
+floats in hold, and the GATE fall lifts it to 1.37 V at tt before any strike, so every strike
+counts as an upset and ``dlhq_qs_qcrit_fc`` reads 0 fC at tt and ss (``signoff run signoff/sfg.toml
+--only faults``, 2026-12-20), which fails dlhq_qs_snu as the fault must.
 
 The bench costs 1.03 s (tt) and 0.93 s (ss) of processor time for each struck slot, 179 slots at tt
 and 181 at ss, about 3 core-minutes per corner with the kit latch, on the development machine.

@@ -231,22 +231,21 @@ class Outcome:
 
 
 def judged(latch, values, strikes, stored, vdd):
-    """[Outcome] of each slot. A latch that did not hold its value before a strike, or a strike that delivered
-    another charge than it should, is an error."""
+    """[Outcome] of each slot. A judged node already further than HELD from its rail just before the strike means that
+    the latch did not hold its state, so the strike counts as an upset whatever its charge, with that node among the
+    flipped ones. A strike that delivered another charge than it should is an error."""
     found = []
     for slot, strike in enumerate(strikes):
-        for node in latch.judged:
-            want = vdd * latch.level(node, stored)
-            if abs(values[f"b{slot}_{node.lower()}"] - want) > HELD * vdd:
-                raise UpsetError(f"{latch.name}: {node} is at {values[f'b{slot}_{node.lower()}']:.3g} V before the strike on "
-                                 f"{'+'.join(strike.nets)}, not settled at {want:g} V")
+        before = tuple(node for node in latch.judged
+                       if abs(values[f"b{slot}_{node.lower()}"] - vdd * latch.level(node, stored)) > HELD * vdd)
         for k, net in enumerate(strike.nets):
             delivered, nominal = abs(values[f"q{slot}_{k}"]), strike.charge_fc * 1e-15
             if abs(delivered - nominal) > CHARGE_ERROR * nominal:
                 raise UpsetError(f"the strike on {net} delivered {delivered * 1e15:.4g} fC, not {strike.charge_fc:g} fC")
-        off = tuple(node for node in latch.judged
-                    if abs(values[f"a{slot}_{node.lower()}"] - vdd * latch.level(node, stored)) > HELD * vdd)
-        found.append(Outcome(strike, "Q" in off or (strike.single and bool(off)), off))
+        after = tuple(node for node in latch.judged
+                      if abs(values[f"a{slot}_{node.lower()}"] - vdd * latch.level(node, stored)) > HELD * vdd)
+        off = before + tuple(node for node in after if node not in before)
+        found.append(Outcome(strike, bool(before) or "Q" in after or (strike.single and bool(after)), off))
     return found
 
 

@@ -124,9 +124,25 @@ def test_a_pair_upsets_only_when_q_is_wrong():
     assert [outcome.upset for outcome in found] == [False, True]
 
 
-def test_a_latch_not_holding_before_the_strike_fails():
-    with pytest.raises(UpsetError, match="before the strike"):
-        upset.judged(LATCH, values(0, before={(0, "a"): 0.5 * VDD}), [Strike(("a",), 50)], 0, VDD)
+@pytest.mark.parametrize("strike", [Strike(("a",), 50), Strike(("a", "b"), 50)], ids=["single", "pair"])
+def test_a_latch_not_holding_before_the_strike_is_upset_by_any_charge(strike):
+    rail = VDD * LATCH.level("b", 0)
+    moved = values(0, before={(0, "b"): abs(rail - 0.11 * VDD)}, slots=2)
+    found = upset.judged(LATCH, moved, [strike, strike], 0, VDD)
+    assert [outcome.upset for outcome in found] == [True, False]
+    assert found[0].off == ("b",)
+
+
+def test_a_node_just_inside_its_rail_before_the_strike_holds():
+    rail = VDD * LATCH.level("b", 0)
+    found = upset.judged(LATCH, values(0, before={(0, "b"): abs(rail - 0.09 * VDD)}), [Strike(("a",), 50)], 0, VDD)
+    assert [outcome.upset for outcome in found] == [False]
+
+
+def test_a_node_beyond_its_rail_before_the_strike_counts_too():
+    rail = VDD * LATCH.level("a", 1)
+    found = upset.judged(LATCH, values(1, before={(0, "a"): rail + 0.11 * VDD if rail else -0.11 * VDD}), [Strike(("b",), 50)], 1, VDD)
+    assert found[0].upset and found[0].off == ("a",)
 
 
 @pytest.mark.parametrize("delivered", [49.45e-15, 50.55e-15, -50.55e-15])

@@ -76,3 +76,34 @@ sg13g2_dlhq_1``, 2.46 core-minutes on 8 workers), and the library's characterisa
 again in the same ``make`` on 2026-12-20 at 18.2 core-minutes, after its energy runs were
 lengthened to 5 ns after each edge. The kit bench only reads the figures that ``make`` recorded,
 and the spacing bench extracts one layout, so both take seconds.
+
+Second version of the latch
+---------------------------
+
+A whole ``.ci/run`` on a clean clone of the commit that finished the second version (26bcc9d),
+with an empty HOME and under ``/usr/bin/time``, took 2023 s of wall time and 105.6 core-minutes
+(6240 s user, 99 s system) on the 8-core development machine on 2026-12-20, while other jobs
+shared the machine. It printed 701 s for ``make`` and 1322 s for ``make test``. The parts that
+print their own cost were:
+
+=====================================  ==========  ============
+Step in CI                             Wall (s)    Core-minutes
+=====================================  ==========  ============
+characterisation, two corners          289         23.1
+the kit latch's characterisation       73          3.8
+block place and route                  294         5.2
+pytest                                 160         about 2.7
+signoff's arcs check                   111         not printed
+signoff's spec group (the studies)     705         not printed
+the keeper and C3 faults               303         not printed
+=====================================  ==========  ============
+
+The signoff run as a whole, with the primitives' DRC and the variants, comes to about 70
+core-minutes by difference. Characterisation grew from 18.2 to 23.1 core-minutes because the
+constraint runs of ``char/`` now watch Q 6 ns after the last edge instead of 3.5 ns, and the
+upset bench now runs in full for the C3 fault as well. At 105.6 core-minutes the whole of CI is
+over the 100 core-minutes that two cores give in 60 minutes, so a 2-core machine would not finish
+it in time; the item is on the pending list. The upset bench costs 1.03 s (tt) and 0.93 s (ss)
+per struck slot of 10.7 ns, 179 and 181 slots per corner (``doc/upset.rst``), and the edge bench
+runs the 5 ps sweep and ten bisections of each split boundary in each direction, two ngspice
+sessions per corner.

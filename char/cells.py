@@ -22,12 +22,23 @@ class Latch:
 
 
 @dataclasses.dataclass(frozen=True)
+class FlipFlop:
+    """An edge-triggered flip-flop: at each rising clock edge the state takes data, and while clear is low it is 0."""
+
+    clock: str
+    data: str
+    clear: str  # active low
+    states: tuple = ("IQ", "IQN")
+
+
+@dataclasses.dataclass(frozen=True)
 class Cell:
     name: str
     inputs: tuple = ()
     functions: tuple = ()  # (output, Liberty function)
     footprint: str = ""
     latch: Latch = None
+    flop: FlipFlop = None
 
     @property
     def outputs(self):
@@ -46,7 +57,15 @@ CELLS = {cell.name: cell for cell in (
     Cell("sfg_dlhq_1", ("D", "GATE"), (("Q", "IQ"),), "dlhq", Latch("GATE", "D")),
     # The kit's own latch, whose netlist is at hand while ours has no layout; it is never part of our library.
     Cell("sg13g2_dlhq_1", ("D", "GATE"), (("Q", "IQ"),), "dlhq", Latch("GATE", "D")),
+    Cell("sfg_dfrbq_1", ("CLK", "D", "RESET_B"), (("Q", "IQ"),), "dfrbq", flop=FlipFlop("CLK", "D", "RESET_B")),
+    # The kit's flip-flop, characterised from its schematic netlist as the reference for ours; never part of our library.
+    Cell("sg13g2_dfrbp_1", ("CLK", "D", "RESET_B"), (("Q", "IQ"), ("Q_N", "IQN")), "dfrbp", flop=FlipFlop("CLK", "D", "RESET_B")),
 )}
+
+
+def storage(cell):
+    """The latch or flip-flop of a cell, or None."""
+    return cell.latch or cell.flop
 
 
 def cell(name):
@@ -182,6 +201,7 @@ class Arc:
     side: tuple = ()  # (pin, level) of the other inputs
     kind: str = "combinational"  # Liberty's timing_type, or quiet
     stored: tuple = ()  # (output, level) that a state holds before the edge
+    together: int = 1  # the outputs that the edge turns over, which share its energy
 
     @property
     def sense(self):
@@ -192,6 +212,8 @@ def arcs(cell):
     """Every arc that the functions allow, for each side state."""
     if cell.latch:
         return _latch_arcs(cell)
+    if cell.flop:
+        return _flop_arcs(cell)
     found = []
     for (output, function), pin in itertools.product(cell.functions, cell.inputs):
         for side in states(dataclasses.replace(cell, inputs=tuple(other for other in cell.inputs if other != pin))):
@@ -224,14 +246,73 @@ def _latch_arcs(cell):
     return found
 
 
+def flop_outputs(cell):
+    """[(output, 1 if it shows the inverted state)] of a flip-flop, in the cell's order."""
+    flop = cell.flop
+    if not cell.functions or any(function not in flop.states for _, function in cell.functions):
+        raise CharError(f"every output of {cell.name} must have the function {flop.states[0]} or {flop.states[1]}")
+    return [(output, flop.states.index(function)) for output, function in cell.functions]
+
+
+def watched(cell):
+    """(the output that shows the stored state, 1 if it shows it inverted): a latch's only output, or the first
+    output of a flip-flop that shows the state itself."""
+    if cell.latch:
+        return latch_output(cell)
+    found = flop_outputs(cell)
+    return next((pair for pair in found if not pair[1]), found[0])
+
+
+def _held(cell, state):
+    """((output, level), ...) of every output of a flip-flop that holds state."""
+    return tuple((output, state ^ inverted) for output, inverted in flop_outputs(cell))
+
+
+def _side(cell, pin, levels):
+    """The other inputs' levels in the cell's order, as an arc's side."""
+    return tuple((other, levels[other]) for other in cell.inputs if other != pin)
+
+
+def _flop_arcs(cell):
+    flop, found = cell.flop, []
+    for output, inverted in flop_outputs(cell):
+        for data in (1, 0):
+            found.append(Arc(flop.clock, output, 1, data ^ inverted, _side(cell, flop.clock, {flop.data: data, flop.clear: 1}),
+                             "rising_edge", _held(cell, 1 - data), len(cell.outputs)))
+        for clock, data in itertools.product((0, 1), (0, 1)):
+            found.append(Arc(flop.clear, output, 0, inverted, _side(cell, flop.clear, {flop.clock: clock, flop.data: data}),
+                             ("clear", "preset")[inverted], _held(cell, 1), len(cell.outputs)))
+    return found
+
+
 def quiet_edges(cell):
-    """The input edges of a latch that move no output: data while it is closed, and enable with data equal to the state."""
+    """The input edges of a latch that move no output: data while it is closed, and enable with data equal to the state.
+    Those of a flip-flop: every data edge, clock edges with data equal to the state or with clear low, every falling
+    clock edge, and clear edges with the state at 0."""
+    if cell.flop:
+        return _flop_quiet_edges(cell)
     if not cell.latch:
         return []
     latch, (output, inverted) = cell.latch, latch_output(cell)
     found = [Arc(latch.data, "", edge, None, ((latch.enable, 0),), "quiet", ((output, level),)) for edge in (1, 0) for level in (1, 0)]
     found += [Arc(latch.enable, "", edge, None, ((latch.data, data),), "quiet", ((output, data ^ inverted),))
               for edge in (1, 0) for data in (1, 0)]
+    return found
+
+
+def _flop_quiet_edges(cell):
+    flop, found = cell.flop, []
+    for clock, clear in itertools.product((1, 0), (1, 0)):
+        found += [Arc(flop.data, "", edge, None, _side(cell, flop.data, {flop.clock: clock, flop.clear: clear}), "quiet", _held(cell, state))
+                  for edge in (1, 0) for state in ((1, 0) if clear else (0,))]
+    for data, clear in itertools.product((1, 0), (1, 0)):
+        side = _side(cell, flop.clock, {flop.data: data, flop.clear: clear})
+        found += [Arc(flop.clock, "", edge, None, side, "quiet", _held(cell, data * clear)) for edge in (1, 0)]
+        # With data unlike the state, the falling clock opens the master on new data; that energy is no output's.
+        found += [Arc(flop.clock, "", 0, None, side, "quiet", _held(cell, 1 - data))] * clear
+    for clock, data in itertools.product((1, 0), (1, 0)):
+        found += [Arc(flop.clear, "", edge, None, _side(cell, flop.clear, {flop.clock: clock, flop.data: data}), "quiet", _held(cell, 0))
+                  for edge in (1, 0)]
     return found
 
 
@@ -247,12 +328,30 @@ def route(cell, start, stored):
     asked to choose between the two states of its loop. One that is open at the start starts at the operating point,
     as after a long open phase. Some inner nodes float to their DC level only over microseconds, so the next edge of a
     latch that opened 2 ns before takes up to 4% less energy (sg13g2_dlhq_1's GATE falling; 0.3% in sfg_dlhq_1).
+
+    A flip-flop starts with clear low, which sets every loop at the operating point. A stored 1 is then written by a
+    rising clock edge with data high; a 0 needs only the clear.
     """
+    if cell.flop:
+        return _flop_route(cell, start, stored)
     if not cell.latch or start[cell.latch.enable]:
         return [start]
     latch, (output, inverted) = cell.latch, latch_output(cell)
     written = start | {latch.enable: 1, latch.data: stored[output] ^ inverted}
     vectors = [written, written | {latch.enable: 0}, start]
+    return [vector for at, vector in enumerate(vectors) if at == 0 or vector != vectors[at - 1]]
+
+
+def _flop_route(cell, start, stored):
+    flop, (output, inverted) = cell.flop, watched(cell)
+    state = stored[output] ^ inverted
+    if not start[flop.clear]:
+        if state:
+            raise CharError(f"{cell.name} cannot hold {output}={stored[output]} while {flop.clear} is low")
+        return [start]
+    cleared = start | {flop.clock: 0, flop.data: 1, flop.clear: 0}
+    vectors = [cleared, cleared | {flop.clear: 1}, cleared | {flop.clear: 1, flop.clock: 1}] if state else [start | {flop.clear: 0}]
+    vectors.append(start)
     return [vector for at, vector in enumerate(vectors) if at == 0 or vector != vectors[at - 1]]
 
 
@@ -265,8 +364,30 @@ def quiet_when(cell, pin):
     return f"({same[0]})|({same[1]})"
 
 
+def quiet_groups(cell):
+    """{input: [(when, [arc, ...])]} of the quiet edges: for a latch, one group for each input under quiet_when; for a
+    flip-flop, one for each state, whose when names the other inputs and the stored level."""
+    found = {}
+    if cell.latch:
+        for arc in quiet_edges(cell):
+            found.setdefault(arc.input, [(quiet_when(cell, arc.input), [])])[0][1].append(arc)
+        return found
+    if not cell.flop:
+        return found
+    output = watched(cell)[0]
+    groups = {}
+    for arc in quiet_edges(cell):
+        groups.setdefault((arc.input, when(dict(arc.side) | {output: dict(arc.stored)[output]})), []).append(arc)
+    for (pin, condition), arcs_found in groups.items():
+        found.setdefault(pin, []).append((condition, arcs_found))
+    return found
+
+
 def stored_states(cell):
-    """Every state of the cell as {pin: level}: each input vector, and for a closed latch each stored level too."""
+    """Every state of the cell as {pin: level}: each input vector, and for a closed latch each stored level too. A
+    flip-flop stores either level unless clear is low."""
+    if cell.flop:
+        return [levels | dict(_held(cell, state)) for levels in states(cell) for state in ((0, 1) if levels[cell.flop.clear] else (0,))]
     if not cell.latch:
         return states(cell)
     output, inverted = latch_output(cell)

@@ -1,4 +1,5 @@
-"""Setup, hold and minimum pulse width of a latch, each as the least offset at which the cell still works.
+"""Setup, hold and minimum pulse width of a latch, and setup, hold, recovery, removal and minimum pulse widths of a
+flip-flop, each as the least offset at which the cell still works.
 
 A table is one ngspice session whose deck holds COPIES copies of the cell, each on its own input sources, so that
 one transient run tries a different offset on every copy; the first run at each point also carries a reference copy
@@ -28,13 +29,13 @@ FAR = 1e-9  # the reference's offset beyond the first window
 # falls at ss, so a capture that the resilient cell loses shows on Q only then. With D rising 680 ps ahead of the GATE
 # fall at ss, Q turned back 3.81 ns after the fall (tests/test_dlhq_long_runs.py's deck, 2026-12-20); 3.5 ns missed that.
 SETTLE = 6e-9
-FIRST_WINDOW = {"setup": (0.0, 0.4e-9), "hold": (0.0, 0.4e-9), "pulse": (0.4e-9, 0.4e-9)}  # centre, half-width
+FIRST_WINDOW = {"setup": (0.0, 0.4e-9), "hold": (0.0, 0.4e-9), "recovery": (0.0, 0.4e-9), "removal": (0.0, 0.4e-9),
+                "pulse": (0.4e-9, 0.4e-9)}  # centre, half-width
 # The window around the neighbouring point's result: 20 ps, and a quarter of the change in the longer ramp.
 NEAR, NEAR_SHARE = 20e-12, 0.25
 MAX_STEP = 100e-12
 # Looser than the delay tables' options: the boundary moves by about a picosecond, and a run takes half the time.
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=7 abstol=1e-10"
-TIMING_TYPES = {"setup": "setup_falling", "hold": "hold_falling", "pulse": "min_pulse_width"}
 ATTEMPTS = 3  # at each point; each places the reference twice as far beyond the window, or beyond a boundary found near it
 
 
@@ -44,16 +45,20 @@ class ReferenceFailed(CharError):
 
 @dataclasses.dataclass(frozen=True)
 class Constraint:
-    """A setup or hold of a latch's data against its enable falling, or the least width of an enable pulse."""
+    """A setup or hold of a latch's data against its enable falling, or the least width of an enable pulse. For a
+    flip-flop, a setup or hold of data or a recovery or removal of clear, each against the rising clock, or the least
+    width of a clock pulse, high or low, or of a clear pulse."""
 
-    kind: str  # setup, hold or pulse
+    kind: str  # setup, hold, recovery, removal or pulse
     pin: str  # the constrained pin
     related: str
-    edge: int  # the constrained pin's edge: 1 for rise_constraint, 0 for fall_constraint
+    edge: int  # the constrained pin's edge, the first of a pulse: 1 for rise_constraint, 0 for fall_constraint
+    clock_edge: int = 0  # the related pin's edge that stores: 0 for a latch's enable, 1 for a flip-flop's clock
+    label: str = ""  # the task's name, where kind and edge do not tell the cell's constraints apart
 
     @property
     def timing_type(self):
-        return TIMING_TYPES[self.kind]
+        return "min_pulse_width" if self.kind == "pulse" else f"{self.kind}_{('falling', 'rising')[self.clock_edge]}"
 
     @property
     def table(self):
@@ -61,19 +66,25 @@ class Constraint:
 
     @property
     def name(self):
-        return f"{self.kind}_{('fall', 'rise')[self.edge]}"
+        return self.label or f"{self.kind}_{('fall', 'rise')[self.edge]}"
 
 
 def constraints(cell):
+    if cell.flop:
+        flop = cell.flop
+        return ([Constraint(kind, flop.data, flop.clock, edge, 1) for kind in ("setup", "hold") for edge in (1, 0)]
+                + [Constraint(kind, flop.clear, flop.clock, 1, 1) for kind in ("recovery", "removal")]
+                + [Constraint("pulse", pin, pin, edge, 1, f"pulse_{pin.lower()}_{('low', 'high')[edge]}")
+                   for pin, edge in ((flop.clock, 1), (flop.clock, 0), (flop.clear, 0))])
     if not cell.latch:
         return []
     latch = cell.latch
     return [Constraint(kind, latch.data, latch.enable, edge) for kind in ("setup", "hold") for edge in (1, 0)] + [
-        Constraint("pulse", latch.enable, latch.enable, 1)]
+        Constraint("pulse", latch.enable, latch.enable, 1, label="pulse")]
 
 
 def constraint(cell, name):
-    found = {item.name if item.kind != "pulse" else "pulse": item for item in constraints(cell)}
+    found = {item.name: item for item in constraints(cell)}
     if name not in found:
         raise CharError(f"{cell.name} has no constraint {name}")
     return found[name]
@@ -89,6 +100,7 @@ class Race:
     origin: float  # the delay of a switching output is measured from this edge
     before: int
     after: int
+    begin: float = 0.0  # the end of the edges that write the state, from which the output is judged
 
     @property
     def last(self):
@@ -106,6 +118,8 @@ def race(cell, item, level, offset, slews):
     it comes offset after and the output must keep the old one. For a pulse, the latch is written with the other
     level, the data moves to level, and the enable is high for offset; the output must take level.
     """
+    if cell.flop:
+        return _flop_race(cell, item, level, offset, slews)
     latch, (output, inverted) = cell.latch, cells.latch_output(cell)
     ramps = {name: slew / (measure.UPPER - measure.LOWER) for name, slew in zip(("data", "enable"), slews)}
     base = measure.LEAD + max(ramps.values())
@@ -124,8 +138,48 @@ def race(cell, item, level, offset, slews):
     return Race({latch.data: 1 - level, latch.enable: 1}, edges, opening, (1 - level) ^ inverted, level ^ inverted)
 
 
+def _flop_race(cell, item, level, offset, slews):
+    """The stimulus of a flip-flop's constraint, after the quick edges that write the state it starts from.
+
+    For setup, data moves offset before the clock rises, and the output must take the new level; for hold, data
+    moves offset after, and the output, which stored the new level before, must take the old one. For recovery,
+    clear rises offset before the clock with data high, and the output must take 1; for removal, offset after, and it
+    must stay at 0. A clock pulse, high or low, must capture data at level into a state that stored the other level,
+    and a low clear pulse must clear a stored 1 with the clock at level.
+    """
+    flop, (output, inverted) = cell.flop, cells.watched(cell)
+    old, new = 1 - item.edge, item.edge
+    if item.kind == "pulse" and item.pin == flop.clock:
+        start, state, after = {flop.clock: old, flop.data: level, flop.clear: 1}, 1 - level, level
+    elif item.kind == "pulse":
+        start, state, after = {flop.clock: level, flop.data: 1, flop.clear: 1}, 1, 0
+    elif item.kind in ("setup", "hold"):
+        start, (state, after) = {flop.clock: 0, flop.data: old, flop.clear: 1}, ((old, new) if item.kind == "setup" else (new, old))
+    else:
+        start, (state, after) = {flop.clock: 0, flop.data: 1, flop.clear: 0}, ((0, 1) if item.kind == "recovery" else (0, 0))
+    vectors = cells.route(cell, start, {output: state ^ inverted})
+    quick = measure.QUICK / (measure.UPPER - measure.LOWER)
+    edges = {pin: [((at - 1) * measure.PRELUDE_STEP + measure.LEAD + quick / 2, quick)
+                   for at in range(1, len(vectors)) if vectors[at][pin] != vectors[at - 1][pin]] for pin in cell.inputs}
+    begin = (len(vectors) - 1) * measure.PRELUDE_STEP
+    ramps = [slew / (measure.UPPER - measure.LOWER) for slew in slews]
+    base = begin + measure.LEAD + max(ramps)
+    if item.kind == "pulse":
+        edges[item.pin] += [(base, ramps[1]), (base + offset, ramps[1])]
+        origin = base + offset if item.pin == flop.clock and not item.edge else base
+    else:
+        first, second = (item.pin, flop.clock) if item.kind in ("setup", "recovery") else (flop.clock, item.pin)
+        times = {first: base + max(0.0, -offset)}
+        times[second] = times[first] + offset
+        edges[item.pin].append((times[item.pin], ramps[0]))
+        edges[flop.clock].append((times[flop.clock], ramps[1]))
+        origin = times[flop.clock]
+    return Race(vectors[0], {pin: found for pin, found in edges.items() if found}, origin, state ^ inverted, after ^ inverted, begin)
+
+
 def levels_at_stake(item):
-    """The data levels that a constraint is found for: the edge's own for setup and hold, both for a pulse."""
+    """The levels that a constraint is found for: the edge's own for setup and hold, and for recovery and removal;
+    both data levels for a pulse of a latch's enable or a flip-flop's clock, and both clock levels for a clear pulse."""
     return (1, 0) if item.kind == "pulse" else (item.edge,)
 
 
@@ -134,6 +188,8 @@ def outcome(time, volts, item_race, vdd):
     must end at, or inf where it never crosses; the most it strays from its level before, as a share of the supply;
     whether it ends within ENDED of the supply from the level it must end at)."""
     time, volts = np.asarray(time, float), np.asarray(volts, float)
+    judged = time >= item_race.begin
+    time, volts = time[judged], volts[judged]
     ends = abs(volts[-1] - vdd * item_race.after) <= ENDED * vdd
     glitch = float(np.max(np.abs(volts - vdd * item_race.before))) / vdd
     over = (volts - vdd / 2) * (1 if item_race.after else -1)
@@ -246,7 +302,7 @@ def simulate(session, cell, races, vdd):
     """The output's time and volts on every copy, in one transient run."""
     if len(races) > COPIES:
         raise CharError(f"{len(races)} races for {COPIES} copies")
-    output = cells.latch_output(cell)[0]
+    output = cells.watched(cell)[0]
     commands = []
     for k in range(COPIES):
         for pin in cell.inputs:
@@ -279,8 +335,8 @@ def grid_order(rows, columns):
 def table(cell, corner, netlist, folder, item, kit=spice.KIT, slews=SLEWS):
     """(the table in seconds, [constrained slew][related slew] for setup and hold, [related slew] for a pulse;
     the record of every point; the processor seconds of the session)."""
-    if not cell.latch:
-        raise CharError(f"{cell.name} is no latch, so it has no {item.kind}")
+    if not cells.storage(cell):
+        raise CharError(f"{cell.name} is neither a latch nor a flip-flop, so it has no {item.kind}")
     folder = Path(folder)
     copy, ports = spice.prepared(netlist, cell.name, folder, measure.TIMING_OHMS)
     vdd, levels = corner.vdd, levels_at_stake(item)

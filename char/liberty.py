@@ -125,12 +125,15 @@ def _cell(figures):
     if cell.latch:
         lines += [f"    latch ({', '.join(cell.latch.states)}) {{", f'      enable : "{cell.latch.enable}";',
                   f'      data_in : "{cell.latch.data}";', "    }"]
+    if cell.flop:
+        lines += [f"    ff ({', '.join(cell.flop.states)}) {{", f'      clocked_on : "{cell.flop.clock}";',
+                  f'      next_state : "{cell.flop.data}";', f'      clear : "!{cell.flop.clear}";', "    }"]
     for pin in cell.inputs:
         if pin not in figures.capacitance:
             raise CharError(f"{cell.name} has no capacitance for {pin}")
         found = figures.capacitance[pin]
         lines += [f"    pin ({pin}) {{", "      direction : input;"]
-        lines += ["      clock : true;"] * bool(cell.latch and pin == cell.latch.enable)
+        lines += ["      clock : true;"] * bool(cell.latch and pin == cell.latch.enable or cell.flop and pin == cell.flop.clock)
         lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;",
                   f"      capacitance : {_number((found['rise_capacitance'] + found['fall_capacitance']) / 2 * 1e12)};",
                   f"      rise_capacitance : {_number(found['rise_capacitance'] * 1e12)};",
@@ -138,6 +141,9 @@ def _cell(figures):
                   f"      max_transition : {_number(measure.SLEWS[-1] * 1e9)};"]
         lines += _constraint_groups(figures, pin) + _quiet_group(figures, pin) + ["    }"]
     senses, kinds = cells.senses(cell, cells.arcs(cell)), cells.kinds(cell)
+    edges = {}
+    for arc in cells.arcs(cell):
+        edges.setdefault((arc.input, arc.output), set()).add(("fall", "rise")[arc.output_edge])
     for output, function in cell.functions:
         lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";',
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
@@ -146,14 +152,17 @@ def _cell(figures):
             if (pin, output) not in senses:
                 continue
             found = figures.tables.get((pin, output), {})
-            if missing := [name for name in (*TIMING_TABLES, *POWER_TABLES) if name not in found]:
+            # A clear or preset arc turns its output one way only, and has the tables of that edge alone.
+            timing_names, power_names = ([name for name in names if any(edge in name for edge in edges[pin, output])]
+                                         for names in (TIMING_TABLES, POWER_TABLES))
+            if missing := [name for name in (*timing_names, *power_names) if name not in found]:
                 raise CharError(f"{cell.name} {pin} to {output} lacks the tables {' '.join(missing)}")
             lines += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {senses[pin, output]};",
                       f"        timing_type : {kinds[pin, output]};"]
-            for name in TIMING_TABLES:
+            for name in timing_names:
                 lines += _table(name, TEMPLATES["delay"], found[name], 1e9, 8)
             lines += ["      }", "      internal_power () {", f'        related_pin : "{pin}";']
-            for name in POWER_TABLES:
+            for name in power_names:
                 lines += _table(name, TEMPLATES["power"], found[name], 1e12, 8)
             lines += ["      }"]
         lines += ["    }"]
@@ -180,16 +189,26 @@ def _constraint_groups(figures, pin):
 
 
 def _quiet_group(figures, pin):
-    """The internal power of a latch input's edges that move no output."""
-    if not any(arc.input == pin for arc in cells.quiet_edges(figures.cell)):
+    """The internal power of the edges of a latch's or a flip-flop's input that move no output: one group for a
+    latch's input, one for each state of a flip-flop, each with the tables of the edges that are quiet there."""
+    groups = cells.quiet_groups(figures.cell).get(pin, [])
+    if not groups:
         return []
     if pin not in figures.quiet:
         raise CharError(f"{figures.cell.name} lacks the energy of the quiet edges of {pin}")
     found = figures.quiet[pin]
-    lines = ["      internal_power () {", f'        when : "{found["when"]}";']
-    for name in POWER_TABLES:
-        lines += _table(name, TEMPLATES["quiet"], found[name], 1e12, 8, [np.array(measure.SLEWS) * 1e9])
-    return lines + ["      }"]
+    entries = {entry["when"]: entry for entry in (found if isinstance(found, list) else [found])}
+    lines = []
+    for condition, arcs_found in groups:
+        wanted = [name for edge, name in ((1, "rise_power"), (0, "fall_power")) if any(arc.input_edge == edge for arc in arcs_found)]
+        entry = entries.get(condition, {})
+        if missing := [name for name in wanted if name not in entry]:
+            raise CharError(f"{figures.cell.name} lacks the {' and '.join(missing)} of the quiet edges of {pin} when {condition}")
+        lines += ["      internal_power () {", f'        when : "{condition}";']
+        for name in wanted:
+            lines += _table(name, TEMPLATES["quiet"], entry[name], 1e12, 8, [np.array(measure.SLEWS) * 1e9])
+        lines.append("      }")
+    return lines
 
 
 def text(corner, every, source):

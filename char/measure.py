@@ -1,10 +1,10 @@
 """The characterisation benches: one ngspice deck for every timing task and one for leakage.
 
-A timing task covers every arc that makes one output edge (or, for a latch, every input edge that moves no output),
-at every input slew and load of the grid, one transient run each, in one ngspice session. Each run starts from the
-operating point, first writing a closed latch by quick edges five nanoseconds apart, then ramps one input straight from
-rail to rail, as the sign-off command's arcs check does, and lets the output settle. Leakage is the DC power of
-every input state and stored level.
+A timing task covers every arc that makes one output edge (or, for a latch or a flip-flop, every input edge that
+moves no output), at every input slew and load of the grid, one transient run each, in one ngspice session. Each run
+starts from the operating point, first writing a closed latch or a flip-flop by quick edges seven nanoseconds apart,
+then ramps one input straight from rail to rail, as the sign-off command's arcs check does, and lets the output
+settle. Leakage is the DC power of every input state and stored level.
 """
 
 import dataclasses
@@ -221,12 +221,12 @@ def reduce_trial(trial, values, k, vdd, delivered):
 
     The energy of an edge is the mean of what the supply delivers and what the ground takes back, less half the
     load's CV2 where the output switches, so that rise_power plus fall_power is the cell's own energy in one whole
-    cycle.
+    cycle. Where one edge turns over several outputs, each loaded alike, each takes an equal share of it.
     """
     arc, (before, after) = trial.arc, trial.levels
     settled(values[f"first{k}"], vdd * before, vdd, f"{trial.output} before trial {k}")
     settled(values[f"last{k}"], vdd * after, vdd, f"{trial.output} at the end of trial {k}")
-    energy = vdd * (delivered["vdd"] - delivered["vss"]) / 2 - trial.load * vdd ** 2 / 2 * (before != after)
+    energy = (vdd * (delivered["vdd"] - delivered["vss"]) / 2 - arc.together * trial.load * vdd ** 2 / 2 * (before != after)) / arc.together
     found = {"energy": energy, "capacitance": abs(delivered[spice.node(arc.input)]) / vdd}
     if arc.output_edge is not None:
         found |= {"delay": values[f"delay{k}"], "transition": values[f"slew{k}"]}
@@ -273,7 +273,7 @@ def leakage_deck(cell, corner, netlist, ports, title):
 
 def leakage(cell, corner, netlist, folder, kit=spice.KIT):
     """[(when, watts)] for every state, and the processor seconds it took."""
-    if cell.latch:
+    if cells.storage(cell):
         return stored_leakage(cell, corner, netlist, folder, kit)
     copy, ports = spice.prepared(netlist, cell.name, folder, LEAKAGE_OHMS)
     deck, names = leakage_deck(cell, corner, copy, ports, f"{cell.name} leakage at {corner.name}")
@@ -294,7 +294,7 @@ def _copies(cell, ports, count):
 
 
 def stored_leakage(cell, corner, netlist, folder, kit=spice.KIT):
-    """Leakage of every state of a latch, stored levels included.
+    """Leakage of every state of a latch or a flip-flop, stored levels included.
 
     A transient run writes each state into its own copy and saves every node; the DC run then starts each copy from
     those node voltages, so that it settles in the written state rather than in either one.
@@ -390,17 +390,20 @@ def tables(cell, figures):
 
 def quiet_tables(cell, figures):
     """{input: {when, rise_power, fall_power}} of a latch's quiet edges, each power by input slew as the mean over
-    the side states and stored levels."""
+    the side states and stored levels. For a flip-flop, {input: [{when, rise_power, fall_power}, ...]}, one for
+    each state, with the power of each edge that moves no output there."""
     found = {}
-    for pin in cell.inputs:
-        group = [arc for arc in cells.quiet_edges(cell) if arc.input == pin]
-        if not group:
-            continue
-        entry = {"when": cells.quiet_when(cell, pin)}
-        for edge, name in ((1, "rise_power"), (0, "fall_power")):
-            arcs_found = [arc for arc in group if arc.input_edge == edge]
-            if missing := [arc for arc in arcs_found for slew in SLEWS if (arc, slew, LOADS[0]) not in figures]:
-                raise CharError(f"{cell.name} lacks the quiet run of {missing[0].input} {name.split('_')[0]}ing with {dict(missing[0].side)}")
-            entry[name] = np.array([np.mean([figures[arc, slew, LOADS[0]]["energy"] for arc in arcs_found]) for slew in SLEWS])
-        found[pin] = entry
+    for pin, groups in cells.quiet_groups(cell).items():
+        entries = []
+        for condition, group in groups:
+            entry = {"when": condition}
+            for edge, name in ((1, "rise_power"), (0, "fall_power")):
+                arcs_found = [arc for arc in group if arc.input_edge == edge]
+                if not arcs_found:
+                    continue
+                if missing := [arc for arc in arcs_found for slew in SLEWS if (arc, slew, LOADS[0]) not in figures]:
+                    raise CharError(f"{cell.name} lacks the quiet run of {missing[0].input} {name.split('_')[0]}ing with {dict(missing[0].side)}")
+                entry[name] = np.array([np.mean([figures[arc, slew, LOADS[0]]["energy"] for arc in arcs_found]) for slew in SLEWS])
+            entries.append(entry)
+        found[pin] = entries if cell.flop else entries[0]
     return found

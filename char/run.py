@@ -3,8 +3,9 @@
     python -m char.run --corner tt --out build/lib
 
 The cells are those of [library] in signoff/sfg.toml unless --cell names others. Every task is an ngspice session
-in its own folder under build/char/CORNER/CELL/: one output edge of a cell, a latch's quiet edges, its leakage, or
-one constraint table of a latch. As many sessions run side by side as the machine has cores, the longest first.
+in its own folder under build/char/CORNER/CELL/: one output edge of a cell, the quiet edges of a latch or a flip-flop,
+its leakage, or one of its constraint tables. As many sessions run side by side as the machine has cores, the longest
+first.
 """
 
 import argparse
@@ -37,7 +38,7 @@ def tasks(chosen_corners, chosen_cells):
     found = []
     for corner in chosen_corners:
         for cell in chosen_cells:
-            found += [(corner, cell, item.name if item.kind != "pulse" else "pulse") for item in constraints.constraints(cell)]
+            found += [(corner, cell, item.name) for item in constraints.constraints(cell)]
     for corner in chosen_corners:
         for cell in chosen_cells:
             kinds = [EDGES[edge] for edge in (1, 0) if any(arc.output_edge == edge for arc in cells.arcs(cell))]
@@ -70,7 +71,7 @@ def assemble(corner, cell, done, lef):
         figures.tables, figures.capacitance = measure.tables(cell, timing | quiet)
         figures.quiet = measure.quiet_tables(cell, quiet) if cells.quiet_edges(cell) else {}
     for item in constraints.constraints(cell):
-        values, _ = done[corner.name, cell.name, item.name if item.kind != "pulse" else "pulse"]
+        values, _ = done[corner.name, cell.name, item.name]
         figures.constraints.setdefault((item.pin, item.related, item.timing_type), {})[item.table] = values
     return figures
 
@@ -88,6 +89,11 @@ def fingerprints(netlists, chosen_cells):
         path = Path(netlists) / f"{cell.name}.spice"
         found[cell.name] = spice.fingerprint(path.read_text(errors="replace"), cell.name)
     return found
+
+
+def plain(entry):
+    """A quiet-energy entry for JSON."""
+    return {name: value if isinstance(value, str) else value.tolist() for name, value in entry.items()}
 
 
 def record(path, corner, every, done, seconds, netlists=None):
@@ -108,8 +114,7 @@ def record(path, corner, every, done, seconds, netlists=None):
             "capacitance_f": figures.capacitance,
             "tables": {f"{pin}->{output}": {name: values.tolist() for name, values in found.items()}
                        for (pin, output), found in figures.tables.items()},
-            "quiet_j": {pin: {name: value if isinstance(value, str) else value.tolist() for name, value in found.items()}
-                        for pin, found in figures.quiet.items()},
+            "quiet_j": {pin: [plain(entry) for entry in found] if isinstance(found, list) else plain(found) for pin, found in figures.quiet.items()},
             "constraints_s": {f"{pin} {timing_type} {related}": {name: values.tolist() for name, values in found.items()}
                               for (pin, related, timing_type), found in figures.constraints.items()},
             "constraint_points": {kind: done[key][1] for key in done for at, name, kind in [key]

@@ -3,11 +3,12 @@
     python -m char.verilog build/lib/sfg_typ_1p20V_25C.lib build/verilog
 
 Each path delay is the entry of cell_rise and cell_fall at the reference point, input slew 0.1 ns and load 0.01 pF,
-and each setup, hold and pulse width is the entry at 0.1 ns on both pins; these are points of the indices, so no value
-is interpolated. A latch keeps its state in a reg that a timing violation sets to x. A cell without signal pins (a
-tap) becomes a module with no ports, as the kit writes its fill and decap cells.
+and each setup, hold, recovery, removal and pulse width is the entry at 0.1 ns on both pins; these are points of the
+indices, so no value is interpolated. A latch or a flip-flop keeps its state in a reg that a timing violation sets to
+x. A cell without signal pins (a tap) becomes a module with no ports, as the kit writes its fill and decap cells.
 """
 
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -20,6 +21,8 @@ GENERATOR = "char/verilog.py"
 REFERENCE_SLEW_NS = 0.1
 REFERENCE_LOAD_PF = 0.01
 EDGE_WORDS = {"rising": "posedge", "falling": "negedge"}
+# The level that an output takes through a clear or a preset arc
+FORCED = {"clear": 0, "preset": 1}
 
 
 def entry(group, slew=REFERENCE_SLEW_NS, load=REFERENCE_LOAD_PF):
@@ -59,28 +62,36 @@ def expression(function):
 
 
 def _delays(pin):
-    """{(input, output): (timing_type, rise ns, fall ns)} for the delay arcs of an output pin."""
+    """{(input, output): (timing_type, rise ns, fall ns)} for the delay arcs of an output pin. A clear arc has a fall
+    alone, a preset arc a rise alone, and the other is None."""
     found = {}
     for timing in pin.all("timing"):
         kind = timing.attributes.get("timing_type", "combinational")
-        if kind not in ("combinational", "rising_edge", "falling_edge"):
+        if kind not in ("combinational", "rising_edge", "falling_edge", *FORCED):
             raise CharError(f"pin {pin.name} has a {kind} arc, which this generator does not write")
         related = timing.attributes.get("related_pin", "").split()
         if len(related) != 1:
             raise CharError(f"a timing group of pin {pin.name} names {len(related)} related pins")
         if "when" in timing.attributes:
             raise CharError(f"the arc from {related[0]} to {pin.name} has a when condition, which this generator does not write")
-        found[related[0], pin.name] = (kind, entry(timing.one("cell_rise")), entry(timing.one("cell_fall")))
+        if kind in FORCED:
+            made, never = ("cell_rise", "cell_fall") if FORCED[kind] else ("cell_fall", "cell_rise")
+            if timing.all(never):
+                raise CharError(f"the {kind} arc from {related[0]} to {pin.name} has a {never}, which a {kind} cannot make")
+            value = entry(timing.one(made))
+            found[related[0], pin.name] = (kind, value, None) if FORCED[kind] else (kind, None, value)
+        else:
+            found[related[0], pin.name] = (kind, entry(timing.one("cell_rise")), entry(timing.one("cell_fall")))
     return found
 
 
 def _limits(pin):
-    """[(kind, data pin, data edge, clock pin, clock edge, ns)] of an input's setup, hold and pulse-width groups;
-    an edge is posedge or negedge."""
+    """[(kind, data pin, data edge, clock pin, clock edge, ns)] of an input's setup, hold, recovery, removal and
+    pulse-width groups; an edge is posedge or negedge."""
     found = []
     for timing in pin.all("timing"):
         kind = timing.attributes.get("timing_type", "")
-        if not kind.startswith(("setup_", "hold_", "min_pulse_width")):
+        if not kind.startswith(("setup_", "hold_", "recovery_", "removal_", "min_pulse_width")):
             continue
         related = timing.attributes.get("related_pin", "").split()
         if len(related) != 1:
@@ -96,12 +107,34 @@ def _limits(pin):
     return found
 
 
+@dataclasses.dataclass
+class Storage:
+    state: str
+    inverse: str
+    data: str  # the pin whose level is stored
+    lines: list  # the always blocks
+    clock: tuple = ()  # (edge, pin) of a flip-flop's clock
+    forced: dict = dataclasses.field(default_factory=dict)  # {pin: its edge that clears the state}
+
+
+def _edge(function, what):
+    """(posedge, pin) for a function that is one pin, (negedge, pin) for its inverse."""
+    tree = cells.parse(function)
+    if isinstance(tree, str):
+        return "posedge", tree
+    if isinstance(tree, tuple) and tree[0] == "!" and isinstance(tree[1], str):
+        return "negedge", tree[1]
+    raise CharError(f"{what} is {function!r}, and this generator writes one pin or its inverse only")
+
+
 def _storage(cell):
-    """(the state's name, its inverse's name, its data pin, the always blocks) of a latch group, or None."""
-    latches = cell.all("latch")
+    """The Storage of a latch or ff group, or None."""
+    latches, flops = cell.all("latch"), cell.all("ff")
+    if cell.all("statetable") or latches and flops:
+        raise CharError(f"{cell.name} has storage that this generator does not write")
+    if flops:
+        return _flop(cell, flops)
     if not latches:
-        if cell.all("ff") or cell.all("statetable"):
-            raise CharError(f"{cell.name} has storage that this generator does not write")
         return None
     if len(latches) > 1 or len(latches[0].names) != 2:
         raise CharError(f"{cell.name} must have one latch group with two state names")
@@ -116,7 +149,33 @@ def _storage(cell):
              f"    if ({expression(enable)}) {state} = {expression(data)};",
              "  always @(notifier)",
              f"    {state} = 1'bx;"]
-    return state, inverse, cells.names(data)[0], lines
+    return Storage(state, inverse, cells.names(data)[0], lines)
+
+
+def _flop(cell, flops):
+    """The Storage of an ff group with clocked_on, next_state and at most a clear, each one pin or its inverse."""
+    if len(flops) > 1 or len(flops[0].names) != 2:
+        raise CharError(f"{cell.name} must have one ff group with two state names")
+    flop = flops[0]
+    clocked_on, data, clear = (flop.attributes.get(key, "") for key in ("clocked_on", "next_state", "clear"))
+    if not clocked_on or not data or set(flop.attributes) - {"clocked_on", "next_state", "clear"}:
+        raise CharError(f"the ff of {cell.name} must have clocked_on and next_state, and at most a clear besides")
+    if len(cells.names(data)) != 1:
+        raise CharError(f"the ff of {cell.name} takes its data from {data!r}, and this generator writes one data pin only")
+    state, inverse = flop.names
+    clock = _edge(clocked_on, f"the clocked_on of {cell.name}")
+    forced = {}
+    if clear:
+        edge, pin = _edge(clear, f"the clear of {cell.name}")
+        forced[pin] = edge
+    events = " or ".join(f"{edge} {pin}" for edge, pin in [clock, *((edge, pin) for pin, edge in forced.items())])
+    lines = [f"  always @({events})"]
+    if clear:
+        lines += [f"    if ({expression(clear)}) {state} <= 1'b0;", f"    else {state} <= {expression(data)};"]
+    else:
+        lines.append(f"    {state} <= {expression(data)};")
+    lines += ["  always @(notifier)", f"    {state} = 1'bx;"]
+    return Storage(state, inverse, cells.names(data)[0], lines, clock, forced)
 
 
 def module(cell, source):
@@ -134,9 +193,9 @@ def module(cell, source):
     if limits and not storage:
         raise CharError(f"{cell.name} has setup, hold or pulse limits but no storage")
     if storage:
-        state, inverse, data, blocks = storage
         shown = {name for pin in outputs for name in cells.names(pins[pin].attributes.get("function", "0"))}
-        lines += [f"  reg {state};", "  reg notifier;"] + [f"  wire {inverse} = ~{state};"] * (inverse in shown) + ["", *blocks, ""]
+        lines += [f"  reg {storage.state};", "  reg notifier;"] + [f"  wire {storage.inverse} = ~{storage.state};"] * (storage.inverse in shown)
+        lines += ["", *storage.lines, ""]
     delays = {}
     for name in outputs:
         if "function" not in pins[name].attributes:
@@ -148,15 +207,23 @@ def module(cell, source):
                   f"    // cell_rise and cell_fall at input slew {REFERENCE_SLEW_NS:g} ns and load {REFERENCE_LOAD_PF:g} pF"
                   + f"; limits at {REFERENCE_SLEW_NS:g} ns on every pin" * bool(limits)]
         for (related, output), (_, rise, fall) in delays.items():
-            lines += [f"    specparam rise_{related}_{output} = {rise:.6g};", f"    specparam fall_{related}_{output} = {fall:.6g};"]
+            lines += [f"    specparam {way}_{related}_{output} = {value:.6g};"
+                      for way, value in (("rise", rise), ("fall", fall)) if value is not None]
         for kind, pin, edge, _, _, value in limits:
             lines.append(f"    specparam {kind}_{edge}_{pin} = {value:.6g};")
         for (related, output), (kind, _, _) in delays.items():
             if kind == "combinational":
                 lines.append(f"    ({related} => {output}) = (rise_{related}_{output}, fall_{related}_{output});")
+            elif kind in FORCED:
+                if not storage or related not in storage.forced:
+                    raise CharError(f"{cell.name}: the {kind} arc from {related} to {output} needs an ff whose clear is {related}")
+                way = ("fall", "rise")[FORCED[kind]]
+                lines.append(f"    ({storage.forced[related]} {related} => ({output} : 1'b{FORCED[kind]})) = {way}_{related}_{output};")
             elif storage:
                 edge = EDGE_WORDS[kind.split("_")[0]]
-                lines.append(f"    ({edge} {related} => ({output} : {data})) = (rise_{related}_{output}, fall_{related}_{output});")
+                if storage.clock and storage.clock != (edge, related):
+                    raise CharError(f"{cell.name}: the {kind} arc from {related} to {output} is not the ff's {' '.join(storage.clock)}")
+                lines.append(f"    ({edge} {related} => ({output} : {storage.data})) = (rise_{related}_{output}, fall_{related}_{output});")
             else:
                 raise CharError(f"{cell.name}: the {kind} arc from {related} to {output} needs storage")
         lines += _checks(limits)
@@ -165,7 +232,8 @@ def module(cell, source):
 
 
 def _checks(limits):
-    """$setuphold where a setup and a hold share their edges, else $setup or $hold, and $width."""
+    """$setuphold where a setup and a hold share their edges, else $setup or $hold; $recrem where a recovery and a
+    removal do, else $recovery or $removal; and $width. $setuphold and $recrem take negative limits."""
     lines, paired = [], {}
     for kind, data, data_edge, clock, clock_edge, _ in limits:
         if kind != "width":
@@ -175,8 +243,17 @@ def _checks(limits):
             lines.append(f"    $setuphold({clock_edge} {clock}, {data_edge} {data}, setup_{data_edge}_{data}, hold_{data_edge}_{data}, notifier);")
         elif kinds == {"setup"}:
             lines.append(f"    $setup({data_edge} {data}, {clock_edge} {clock}, setup_{data_edge}_{data}, notifier);")
-        else:
+        elif kinds == {"hold"}:
             lines.append(f"    $hold({clock_edge} {clock}, {data_edge} {data}, hold_{data_edge}_{data}, notifier);")
+        # The asynchronous pin's release is the reference event of each of these, and the clock edge the data event.
+        elif kinds == {"recovery", "removal"}:
+            lines.append(f"    $recrem({data_edge} {data}, {clock_edge} {clock}, recovery_{data_edge}_{data}, removal_{data_edge}_{data}, notifier);")
+        elif len(kinds) == 1 and kinds <= {"recovery", "removal"}:
+            kind = next(iter(kinds))
+            lines.append(f"    ${kind}({data_edge} {data}, {clock_edge} {clock}, {kind}_{data_edge}_{data}, notifier);")
+        else:
+            raise CharError(f"{data} has the limits {' and '.join(sorted(kinds))} against the same edge of {clock}, "
+                            "which this generator does not pair")
     for kind, data, data_edge, _, _, _ in limits:
         if kind == "width":
             lines.append(f"    $width({data_edge} {data}, width_{data_edge}_{data}, 0, notifier);")

@@ -316,8 +316,8 @@ times at ss (kit bench, 2026-12-20).
        published setup time (568 ps at tt, 823 ps at ss, ``make``, 2026-12-20) excludes the band.
        At 3.5 ns it had missed a turn of Q 3.81 ns after the GATE fall at ss;
        ``tests/test_dlhq_long_runs.py`` holds the table at one point against a 12 ns run. The edge
-       bench judges 5 ns
-       after the GATE fall, past the late close. Pending row ``plan:weakness:dlhq_qs_window``
+       bench judges 5 ns after the GATE fall, past the late close. Pending row
+       ``plan:weakness:dlhq_qs_window``
    * - 20
      - Reasoned only: the flip-flop's master needs a late stage of its own, the master's window
        falls on the slave's capture, a clock phase shorter than the window never reaches the
@@ -326,4 +326,101 @@ times at ss (kit bench, 2026-12-20).
      - serious
      - A late stage per latch in the flip-flop's budget, a short window, an extra inverter pair
        before master TG3, and flip-flop benches that strike the master up to its late close.
-     - pending row ``review:latch:20`` until sfg_dfrbq_1 is built
+     - the schematic of sfg_dfrbq_1 gives each latch a late stage of its own and clocks master
+       TG3 from c3 and c3m, one and two stages after cb3 (``doc/flipflop.rst``); the window on the
+       slave's capture is finding 22 below. Pending row ``review:latch:20`` until sfg_dfrbq_1 is
+       built and struck
+
+Review of the flip-flop schematic
+---------------------------------
+
+Before any layout of sfg_dfrbq_1, a fifth reviewer who had no part in it got the requirements
+(the issue, "Flip-flops" and "Studies" of the architecture, findings 2, 4, 5, 11 and 14, the
+second review and the review of the second-version latch) and the hand-written schematic, and
+hunted faults with its own ngspice runs on that schematic (no wiring capacitance, 10 fF on Q,
+CLK at 10 ns with 50 ps ramps, the upset bench's own double-exponential pulse with the sense of
+the junction), stopping at five. The figures are its own. No run of ours covers these yet,
+because the flip-flop has no layout (``doc/flipflop.rst``); each stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The pair <m_n1, m_qs>, struck while CLK is high shortly before it falls, flips Q: at tt
+       100 fC at -300 ps and 50 fC at -200 ps with Q = 1, and 100 fC at -300 and -200 ps with
+       Q = 0; at ss 100 fC at -300 ps and 50 fC at -500 ps with Q = 1. Filter 1 sees both its
+       inputs wrong and pulls sdi1 to 0.2 VDD while sdi3 follows m_qs, so the slave enters its
+       late window with n1 and n3 split and every slave copy flips. 20 fC held, and
+       <m_n2, m_qs> held.
+     - serious
+     - Proposed: slave n1 and n2 through inverting C-elements of all three master copies (n1, n2,
+       qs), so that no pair passes a filter; this departs from the plan's two-input filters.
+       Strike every master pair from 500 ps before the falling edge to the edge, judged after
+       the slave's late close.
+     - not fixed; pending row ``review:dfrbq:21``
+   * - 22
+     - The late windows give Q a critical charge of 15 to 30 fC around both edges: m_n1 300 ps
+       after the rise flips Q from 20 fC (tt) and 15 fC (ss), s_n1 200 ps before the fall from
+       30 and 20 fC, s_n1 300 ps after the fall from 15 fC at both corners; a 100 fC pull-up on
+       r1 flips Q at tt around the fall. The master's window lies inside the slave's
+       transparent phase, so a wrong master value reaches Q at once and stays for the cycle.
+       The master's late close comes 1.02 to 1.06 ns after the rise at tt and 1.76 to 1.82 ns
+       at ss.
+     - serious
+     - Proposed: regenerate in the window by a two-of-three vote instead of the pair n1 and n3,
+       and close the window at the slowest settle time found; until then the flip-flop's upset
+       rows strike n1 and n3 of both latches through each window.
+     - not fixed; pending rows ``review:dfrbq:22`` and ``plan:weakness:dlhq_late_window``
+   * - 23
+     - A strike on cb3 from 15 fC lets Q follow D for a while: a pull-up 1 ns before the fall
+       (CLK high) for 1.35 to 1.70 ns at tt and 2.05 to 2.20 ns at ss, across the falling edge;
+       a pull-down 2.5 ns after the fall for 0.44 to 0.60 ns (tt) and 0.94 to 1.06 ns (ss). The
+       glitch opens master TG3 through c3 and c3m and re-arms the master's late clock through
+       XMG3DP, or opens slave TG3's PMOS and re-arms the slave's late clock. Q comes back, so a
+       judgement at the end of the slot passes it. c3 and c3m struck alone did no harm.
+     - serious
+     - Proposed: no single net both opens a TG3 and re-arms its latch's late clock. XMG3DP in
+       series with a PMOS on the CLK pin, XSG3DP with a PMOS on se, slave cg-inv2's EN from se,
+       a series device on the CLK pin in master TG3, and an upset bench that watches Q over the
+       whole slot.
+     - not fixed; pending row ``review:dfrbq:23``
+   * - 24
+     - qs is held by charge through each late window, so one strike moves Q across a CLK edge:
+       100 fC on m_qs 300 ps before the fall leaves Q wrong for 0.43 ns (tt) and 2.05 ns (ss),
+       on s_qs 300 ps after the fall for 0.83 and 1.62 ns, and on r3 0 to 200 ps before the
+       rise for 1.2 to 1.3 ns and 2.1 to 2.2 ns (r3 reaches master TG3's input through the
+       NAND). In settled hold the same nets leave Q wrong for 0.14 to 0.5 ns.
+     - minor
+     - Proposed: cg-inv2 driven from the branch clock once qb has settled, and edge and upset
+       benches that judge Q continuously. This is finding 19 of the latch as a Q move at a
+       falling CLK edge.
+     - not fixed; pending rows ``review:dfrbq:24`` and ``plan:weakness:dlhq_qs_window``
+   * - 25
+     - CLK to Q rise and fall differ by a third at 100 ps slews and 10 fF: 259.4 and 187.2 ps
+       at tt, 392.2 and 280.9 ps at ss. A rising qs waits for cb3 (84 ps after CLK at tt, six
+       gates on a 0.30/0.46 um inverter) to open slave TG3's PMOS, and slave cg-inv2's pull-down
+       stays on until cb3 falls.
+     - minor
+     - Proposed: c3, me and XSG3DP from an inverter of their own, a wider cb3 inverter, and
+       TG3's NMOS rebalanced against its PMOS.
+     - not fixed; pending row ``review:dfrbq:25`` (the delay-matching rows
+       ``sfg:spec:dfrbq_cq_match`` stand as well)
+
+What held in its runs: Q takes D at the rising edge and resets in both phases at tt and ss; with
+D opposite to Q, Q never moved at a falling edge for CLK fall ramps up to 1.8 ns; reset forced
+every node within 0.27 ns (tt) and 0.41 ns (ss), and a release swept from 1.6 ns before to 80 ps
+after the rising edge left the slave copies agreeing; retention after 200 us of hold at ss left
+the worst node 0.0015% of VDD from its rail; the eight paper pairs in settled hold of both
+latches, eight master-slave pairs at mid-phase, master <n1, n2>, <n1, n3> and <n2, n3> before the
+falling edge, and 100 fC on 26 branch, clock, reset, late-clock and filter nets and 11 storage
+nodes at eight times per cycle with Q = 1 held apart from the cases above. It did not run the
+Q = 0 sweep of the branch nets other than cb3, c3 and c3m, pairs near the rising edge, the fast
+corner, the constraint tables or any extracted netlist. Near the recovery boundary (-350 ps at
+tt, -500 to -600 ps at ss) Q pulsed for about 1.8 ns at ss before settling on the old value, as
+in the setup case.

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import waves
 from char import cells, constraints, corners, measure
 from char.errors import CharError
 
@@ -239,22 +240,7 @@ def test_grid_order_walks_to_neighbours():
 CASES = Path(__file__).parent / "cases"
 
 
-class Quiet:
-    """Stands in for the ngspice session."""
-
-    seconds = 0.0
-
-    def __init__(self, deck, folder, stem, kit):
-        self.folder = folder
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        return False
-
-    def ask(self, commands, wanted=()):
-        return {}
+Quiet = waves.Quiet
 
 
 def model(boundary, kind):

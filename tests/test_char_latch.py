@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import waves
 from char import cells, constraints, corners, measure, spice
 from char.errors import CharError
 
@@ -35,14 +36,11 @@ def simulate(folder, title, body, names=(), netlist=None):
 
 
 def edge(start, middle, ramp=RAMP):
-    """PWL points of an edge from start to the other rail, crossing half the supply at middle."""
-    return [(middle - ramp / 2, VDD * start), (middle + ramp / 2, VDD * (1 - start))]
+    return waves.edge(start, middle, ramp, VDD)
 
 
 def pwl(level, *edges):
-    points = [(0.0, VDD * level)] + [point for pair in edges for point in pair] + [(1e-3, edges[-1][-1][1] if edges else VDD * level)]
-    assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:])), "edges of one input must not overlap"
-    return "pwl(" + " ".join(f"{time:.9g} {volts:.6g}" for time, volts in points) + ")"
+    return waves.pwl(level, VDD, *edges)
 
 
 # Constraints, against their own definition

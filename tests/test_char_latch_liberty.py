@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import waves
 from char import cells, corners, liberty, verilog
 from char.errors import CharError
 
@@ -100,18 +101,7 @@ def test_templates_only_where_a_cell_needs_them():
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_opensta_and_yosys_read_it_without_a_warning(tmp_path, corner):
-    for tool in ("sta", "yosys"):
-        assert shutil.which(tool), f"{tool} is not on PATH"
-    path = liberty.write(corners.corner(corner), [figures()], tmp_path, "tests/cases")
-    script = tmp_path / "read.tcl"
-    script.write_text(f'read_liberty {path}\nputs "CELLS [llength [get_lib_cells */*]]"\nexit\n')
-    sta = subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
-    said = sta.stdout + sta.stderr
-    assert "CELLS 1" in said
-    assert not re.findall(r"(?im)^\[?(warning|error).*", said)
-    yosys = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
-    assert yosys.returncode == 0
-    assert not re.findall(r"(?im)(warning|error)", yosys.stdout + yosys.stderr)
+    waves.read_cleanly(liberty.write(corners.corner(corner), [figures()], tmp_path, "tests/cases"), 1, tmp_path)
 
 
 def test_opensta_checks_setup_and_hold_at_the_falling_gate(tmp_path):

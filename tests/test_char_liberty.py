@@ -1,13 +1,11 @@
 """The Liberty writer, on figures made up for the test."""
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import waves
 from char import cells, corners, liberty
 from char.errors import CharError
 
@@ -88,15 +86,4 @@ def test_unreadable_liberty_is_refused():
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_opensta_and_yosys_read_it_without_a_warning(tmp_path, corner):
-    for tool in ("sta", "yosys"):
-        assert shutil.which(tool), f"{tool} is not on PATH"
-    path = liberty.write(corners.corner(corner), figures(), tmp_path, "tests/cases")
-    script = tmp_path / "read.tcl"
-    script.write_text(f'read_liberty {path}\nputs "CELLS [llength [get_lib_cells */*]]"\nexit\n')
-    sta = subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
-    said = sta.stdout + sta.stderr
-    assert "CELLS 2" in said
-    assert not re.findall(r"(?im)^\[?(warning|error).*", said)
-    yosys = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
-    assert yosys.returncode == 0
-    assert not re.findall(r"(?im)(warning|error)", yosys.stdout + yosys.stderr)
+    waves.read_cleanly(liberty.write(corners.corner(corner), figures(), tmp_path, "tests/cases"), 2, tmp_path)

@@ -1,0 +1,123 @@
+Flip-flop with reset
+====================
+
+sfg_dfrbq_1 is two latches of the second version in series. The master is open while CLK is low
+and the slave while CLK is high, so Q takes D at the rising CLK edge. RESET_B low sets Q to 0 in
+either clock phase. The schematic is ``cells/sfg_dfrbq_1.spice``, written by hand; its nets carry
+the latch's names with ``m_`` for the master and ``s_`` for the slave.
+
+=========  =========  ================================================
+Pin        Direction  Function
+=========  =========  ================================================
+CLK        input      rising edge captures D
+D          input      data
+RESET_B    input      asynchronous clear, active low
+Q          output     the stored level
+=========  =========  ================================================
+
+Branches and clocks
+-------------------
+
+Each branch has one inverter of CLK (cb1, cb2, cb3), and with the CLK pin itself that pair clocks
+the branch's TG in the master and in the slave and the hold devices of its C-element (CE_B for
+branch 1, CE_C for branch 2, cg-inv2 for branch 3) in both latches. The master's TG3 is the one
+exception. It takes c3 = !cb3 and c3m = !c3, one and two stages after cb3, so that it opens only
+once slave TG3 (on CLK and cb3) has closed at the falling CLK edge. At the rising edge master TG3
+closes two to three inverter delays after slave TG3 has opened, so the hold time of D covers that
+overlap.
+
+The master's inputs are NAND gates of D and each branch's reset, so an open master writes a 0
+while RESET_B is low. The slave's branch 1 and 2 take inverting C-elements of master (n1, qs) and
+master (n2, qs), which float while the two copies disagree, and slave branch 3 takes master qs
+through an inverter of its own. The slave then holds D's level on qs, and Q is qs through two
+inverters.
+
+Each latch has its own late clock, built as in sfg_dlhq_1. The master's (mg3a, mg3ab) is high
+while CLK is low and for a window after CLK rises; its slow stage pulls up through a PMOS on c3
+and down through a 5 um NMOS on an inverter of cb3. The slave's (sg3a, sg3ab) is high while CLK
+is high and for a window after CLK falls, from cb3 and an inverter of CLK. Slave TG3 never takes a
+late clock, so the path from CLK to Q is cb3 (for the PMOS side), slave TG3 and the output stage.
+
+Reset
+-----
+
+Each branch has its own reset pair, rk = !RESET_B and rbk = !rk. A single device on a reset net
+forces each storage node of both latches to the level that a stored 0 gives it:
+
+======  =========================  =========================  ======
+Node    Master                     Slave                      Branch
+======  =========================  =========================  ======
+n1      1, PMOS on rb1             0, NMOS on r1              1
+qb      0, NMOS on r1              1, PMOS on rb1             1
+n2      1, PMOS on rb2             0, NMOS on r2              2
+n3      0, NMOS on r3              1, PMOS on rb3             3
+n3b     1, PMOS on rb3             0, NMOS on r3              3
+qs      1, PMOS on rb3             0, NMOS on r3              3
+======  =========================  =========================  ======
+
+The forcing devices are not gated by the clock. The open latch is written with the level that
+the forcing gives (the master through its NAND inputs, the slave from the forced master), so no
+forcing device fights a TG. In hold, a forcing device fights the C-element or clocked inverter
+that drives its node only until that stage's own inputs have been forced.
+
+``study/branches.py`` checks the schematic against three rules. A net of a branch (its data nets
+mdik and sdik, its clock pair and its reset pair) touches through a device's channel only the
+storage nodes that its branch owns in the table above (n1 and n1b, qb for branch 1; n2 and n2b
+for branch 2; n3, n3b and qs for branch 3). No internal net touches both n3b and qb of one
+latch. Every storage node of both latches has a device on a reset net between it and a rail. The
+late clocks belong to no branch, since they bridge CE_B onto n1 by design as in the latch. Three
+hand-made netlists in ``tests/cases`` break one rule each, and ``tests/test_dfrbq_schematic.py``
+holds that each is found, that a garbled or foreign netlist fails, and that the schematic, at tt
+and ss, takes D at each rising edge, keeps Q still through each falling edge and resets with CLK
+high and with CLK low.
+
+Review
+------
+
+A fresh reviewer hunted faults in this schematic before any layout and stopped at five, three of
+them serious: a master <n1, qs> pair just before the falling edge that flips Q through filter 1
+and sdi3, the late windows that give Q a critical charge of 15 to 30 fC around both edges, and a
+strike on cb3 that opens a TG3 and re-arms its latch's late clock. They are findings 21 to 25 of
+``doc/design_review.rst``, with their proposed fixes. None is fixed yet, and each stands on the
+pending list.
+
+Characterisation
+----------------
+
+``char/`` characterises a rising-edge flip-flop with an active-low clear through the latch's code
+paths: CLK to Q and RESET_B to Q tables, setup and hold of both D edges, recovery and removal of
+RESET_B, the least widths of CLK high, CLK low and RESET_B low, pin capacitance, the energy of
+quiet edges for each state, and leakage in every stored state, with an ``ff`` group in the
+Liberty and ``$setup``, ``$hold``, ``$recrem`` and ``$width`` checks in the Verilog. It was tried
+on the kit's sg13g2_dfrbp_1 (its schematic netlist) with ``python -m char.run --cell
+sg13g2_dfrbp_1 --jobs 3`` at tt on 2026-12-20, against the kit's own Liberty read between its
+index points:
+
+=================================  ===================  ===================
+Figure at tt                       char/                kit Liberty
+=================================  ===================  ===================
+CLK to Q, rise and fall (ps)       235.3 and 214.7      252.6 and 231.9
+RESET_B to Q (ps)                  290.6                307.4
+setup, D rise and fall (ps)        125.5 and 120.4      126.3 and 123.6
+recovery (ps)                      135.3                133.0
+D and CLK capacitance (fF)         1.48 and 3.75        1.55 and 2.80
+=================================  ===================  ===================
+
+Delays are at 100 ps slews and 10 fF, constraints at 100 ps on both pins. signoff's logic,
+liberty and arcs checks passed on that Liberty from a configuration of kind models for the kit
+cell, which is not committed. One corner took 11.8 core-minutes. ``tests/test_char_flop_kit.py``
+holds one point of each kind against single ngspice runs and the kit's Liberty.
+
+Layout
+------
+
+No layout exists yet. The row compiler of sfg_dlhq_1 wires one row of stages with Metal1 bars
+joined on the ten Metal2 tracks of the band, and the latch alone has ten nets crossing its busiest
+cut. ``sfg/cells/dfrbq.py`` builds the flip-flop's 27 stage groups from the latch's stages (the
+same 180 devices as the schematic), and ``python -m study.floorplan`` searches their order by
+simulated annealing, four seeds of 6000 moves each. On 2026-12-20 the best order it found had 14
+nets crossing its busiest cut (15 from three of the seeds), against the band's ten tracks, so no
+order that it tried can be wired. The flip-flop needs more wiring than the template gives, for
+example a band of horizontal Metal3 tracks for the long clock and reset nets, and that template
+change needs its own review before it is drawn. Until then the cell, its Liberty and its benches
+stay on the pending list.

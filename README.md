@@ -8,8 +8,9 @@ drops it into a block. The library has its own row template, 5.04 um tall with t
 The cells built so far are the inverter `sfg_inv_1`, the tap and end cap `sfg_tap_1`, the fill
 cells `sfg_fill_1` and `sfg_fill_2`, and the hardened latch `sfg_dlhq_1`, with the primitive
 stages it is built from (transmission gate, clocked inverter, 2- and 3-input C-elements and the
-keeper) as PCells of their own. Every other cell, study, corner and fault of the plan
-is listed in `signoff/pending` until it is built. A small block of our cells is placed and routed
+keeper) as PCells of their own. The hardened flip-flop with reset `sfg_dfrbq_1` has a schematic
+(`cells/sfg_dfrbq_1.spice`, described in `doc/flipflop.rst`) but no layout yet. Every other cell,
+study, corner and fault of the plan is listed in `signoff/pending` until it is built. A small block of our cells is placed and routed
 on our own OpenROAD-flow-scripts platform (`flow/platform`, `flow/block`) to show that the cells
 abut in real rows and route.
 
@@ -84,9 +85,9 @@ needs nothing of gdsfactory's routing or component library.
 | `sfg/` | layer map, rule table, row template, drawing helpers, PCell base, the row compiler and band router for cells with many devices, primitive and cell PCells, the `SFG` library, GDS and LEF writers |
 | `cells/` | per cell, the schematic written as a SPICE netlist (never taken from the layout) and the generated Verilog model |
 | `lef/`, `lib/` | committed LEF and Liberty, each naming its generator |
-| `char/` | characterisation benches, the Liberty writer and the Verilog generator |
-| `study/` | the latch's pre-layout benches (`study/latch_prelayout`), and the benches that signoff runs: retention, edge consistency, upset injection (`study/upset.py`, which strikes our latch and the kit's sg13g2_dlhq_1), node spacing from the layout (`study/spacing.py`) and the comparison with sg13g2_dlhq_1 (`study/kit.py`) |
+| `char/` | characterisation benches for combinational cells, latches and flip-flops with a clear, the Liberty writer and the Verilog generator |
+| `study/` | the latch's pre-layout benches (`study/latch_prelayout`), and the benches that signoff runs: retention, edge consistency, upset injection (`study/upset.py`, which strikes our latch and the kit's sg13g2_dlhq_1), node spacing from the layout (`study/spacing.py`) and the comparison with sg13g2_dlhq_1 (`study/kit.py`); the flip-flop's branch rules (`study/branches.py`) and the wiring count of its stage orders (`study/floorplan.py`) |
 | `flow/` | our OpenROAD-flow-scripts platform (`flow/platform`) and the demonstration block (`flow/block`) |
 | `signoff/` | `sfg.toml`, the locked `sfg.limits.toml` and the pending list |
 | `tests/` | pytest tests, `tests/cases` (our own inputs), `tests/fixtures` (files from elsewhere), `tests/faults` (planted-bug patches) |
-| `doc/` | `template.rst`, `design_review.rst`, `ci.rst`, `upset.rst` (the upset study, its tables and the node spacing), `kit.rst` (the comparison with the kit latch) |
+| `doc/` | `template.rst`, `design_review.rst`, `ci.rst`, `upset.rst` (the upset study, its tables and the node spacing), `kit.rst` (the comparison with the kit latch), `flipflop.rst` (the flip-flop's design) |

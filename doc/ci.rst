@@ -107,3 +107,12 @@ it in time; the item is on the pending list. The upset bench costs 1.03 s (tt) a
 per struck slot of 10.7 ns, 179 and 181 slots per corner (``doc/upset.rst``), and the edge bench
 runs the 5 ps sweep and ten bisections of each split boundary in each direction, two ngspice
 sessions per corner.
+
+The flip-flop's schematic tests, its branch rules and floorplan study, and the characterisation
+tests of flip-flops on the kit's sg13g2_dfrbp_1 add 3.7 core-minutes to pytest (223 s of wall
+time and 225 s of processor time under ``/usr/bin/time``, on the same machine on 2026-12-20,
+while a reviewer's runs shared it). A whole ``.ci/run`` of the commit that added them took 136.4
+core-minutes and 2623 s, but that machine was busy with a reviewer's block routing and ngspice
+runs at the time, and the characterisation alone, which does the same work in both runs, came to
+29.5 core-minutes against 23.1, so that figure is high by about a quarter. Either way CI is over
+the 2-core budget.

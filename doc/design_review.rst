@@ -339,8 +339,10 @@ Before any layout of sfg_dfrbq_1, a fifth reviewer who had no part in it got the
 second review and the review of the second-version latch) and the hand-written schematic, and
 hunted faults with its own ngspice runs on that schematic (no wiring capacitance, 10 fF on Q,
 CLK at 10 ns with 50 ps ramps, the upset bench's own double-exponential pulse with the sense of
-the junction), stopping at five. The figures are its own. No run of ours covers these yet,
-because the flip-flop has no layout (``doc/flipflop.rst``); each stands on the pending list.
+the junction), stopping at five. The figures in the second column are its own, on the schematic
+as it was briefed. Findings 21, 23 and 25 led to a revised schematic (``doc/flipflop.rst``), and
+the covering runs below are ours on that revision; the flip-flop has no layout yet, so no run on
+an extracted netlist covers any of them.
 
 .. list-table::
    :header-rows: 1
@@ -363,7 +365,12 @@ because the flip-flop has no layout (``doc/flipflop.rst``); each stands on the p
        qs), so that no pair passes a filter; this departs from the plan's two-input filters.
        Strike every master pair from 500 ps before the falling edge to the edge, judged after
        the slave's late close.
-     - not fixed; pending row ``review:dfrbq:21``
+     - fixed in the schematic: slave branches 1 and 2 take inverting C-elements of master (n1, n2,
+       qs). ``tests/test_dfrbq_schematic.py`` strikes <m_n1, m_qs> with Q = 1 at 100 fC 300 ps and
+       50 fC 200 ps before the falling edge at tt and 50 fC 500 ps before it at ss, and holds Q
+       right at the end of the cycle; it failed on the schematic as briefed. The reviewer's own
+       cases rerun on the revision (2026-12-20) held at tt and ss with Q = 1 and 0, Q wrong for
+       0.3 to 2.1 ns after the strike and back before the next rise, which is finding 24
    * - 22
      - The late windows give Q a critical charge of 15 to 30 fC around both edges: m_n1 300 ps
        after the rise flips Q from 20 fC (tt) and 15 fC (ss), s_n1 200 ps before the fall from
@@ -389,7 +396,12 @@ because the flip-flop has no layout (``doc/flipflop.rst``); each stands on the p
        series with a PMOS on the CLK pin, XSG3DP with a PMOS on se, slave cg-inv2's EN from se,
        a series device on the CLK pin in master TG3, and an upset bench that watches Q over the
        whole slot.
-     - not fixed; pending row ``review:dfrbq:23``
+     - fixed in the schematic: an inverter of its own (ck3) starts c3, c3m and both late clocks,
+       so cb3 clocks only slave TG3 and the hold devices of both cg-inv2, and slave cg-inv2's
+       hold NMOS takes se. ``tests/test_dfrbq_schematic.py`` pulls cb3 up by 100 fC 1 ns before
+       the fall with D opposite to Q at tt and holds Q below half the supply to the next rise; it
+       failed on the schematic as briefed. The reviewer's seven cb3 cases rerun on the revision
+       (2026-12-20) left Q right throughout at tt and ss
    * - 24
      - qs is held by charge through each late window, so one strike moves Q across a CLK edge:
        100 fC on m_qs 300 ps before the fall leaves Q wrong for 0.43 ns (tt) and 2.05 ns (ss),
@@ -409,7 +421,11 @@ because the flip-flop has no layout (``doc/flipflop.rst``); each stands on the p
      - minor
      - Proposed: c3, me and XSG3DP from an inverter of their own, a wider cb3 inverter, and
        TG3's NMOS rebalanced against its PMOS.
-     - not fixed; pending row ``review:dfrbq:25`` (the delay-matching rows
+     - not fixed. The revision widened the cb3 inverter to 0.50/0.76 um and took c3, me and
+       XSG3DP off cb3, and the reviewer's bench then gave 272.9 and 185.8 ps at tt and 403.5 and
+       278.2 ps at ss (2026-12-20): cb3 turns 47 ps after CLK, but a rising slave qs still takes
+       143 ps against 81 ps for a falling one, because slave cg-inv2 drives until the slave's
+       late clock has closed it. Pending row ``review:dfrbq:25`` (the delay-matching rows
        ``sfg:spec:dfrbq_cq_match`` stand as well)
 
 What held in its runs: Q takes D at the rising edge and resets in both phases at tt and ss; with
@@ -424,3 +440,90 @@ Q = 0 sweep of the branch nets other than cb3, c3 and c3m, pairs near the rising
 corner, the constraint tables or any extracted netlist. Near the recovery boundary (-350 ps at
 tt, -500 to -600 ps at ss) Q pulsed for about 1.8 ns at ss before settling on the old value, as
 in the setup case.
+
+Review of the proposed Metal3 spines
+------------------------------------
+
+The change to the template proposed in ``doc/template.rst`` (Metal3 spines for the flip-flop's
+clock and reset nets) went to a sixth reviewer who had no part in it, with the requirements
+("Row template" and "Block" of the architecture), the template as built and the proposal. It drew
+small GDS cases with klayout.db and ran the kit's KLayout DRC deck on them, recounted the
+orders that ``study/floorplan.py`` found, and routed a block of twelve mock flip-flop abstracts
+with our platform's ORFS flow, stopping at five findings. The figures are its own. The change is
+not built, so no run of ours covers any of them; the proposal stands on the pending list with
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - In a split gate slot the NMOS net's bar runs from the band's bottom to the cut and the
+       PMOS net's from the cut to the top, so an NMOS spine must lie at least two tracks below
+       the PMOS spine. Master TG1 and TG2 have cbk on the NMOS and CLK on the PMOS, the slave's
+       TGs the opposite, so of the 100 track pairs for CLK and cbk none serves both TGs of branch
+       1 or of branch 2; the reset devices add five more below-above conditions.
+     - serious
+     - Draw master TG1 and TG2 with their NMOS and PMOS gates in slots of their own, as the hold
+       devices of CE_B are drawn, put CLK low and cb1 to cb3 high, and carry the conditions into
+       the track assignment; then count the wider groups again.
+     - not fixed; pending row ``plan:cell:sfg_dfrbq_1``
+   * - 27
+     - A landing pad that meets M2.d takes about 0.72 um of its track: 0.20 x 0.29 um fails
+       M2.d, a 0.20 x 0.72 um pad overlaps another net's Via1 in the next slot (a short that the
+       deck can't flag, since the shapes merge), a 0.38 um square fails M2.b to the next track,
+       and 0.22 x 0.66 um between wires on both neighbouring tracks is clean. Counting pads as
+       Metal2 places, the four orders that the search found need 11 or 12 places at some cut.
+     - serious
+     - Count pads as Metal2 places in ``study/floorplan.py`` and make the router treat them as
+       fixed places before claiming a fit; move short reset spines back to Metal2 or group the
+       forcing slots if no order fits.
+     - not fixed; pending row ``plan:cell:sfg_dfrbq_1``
+   * - 28
+     - A 12-flip-flop block (mock abstracts, 108 um wide) with one Metal3 OBS rectangle over the
+       band stopped in global route with ``DRT-0073 No access point for ff0/CLK``; with CLK and
+       RESET_B as whole Metal3 spine pins it routed clean but pin access took about 450 s (about
+       13 core-minutes, against 15 budgeted for the whole block step); with the spines as OBS
+       shapes and CLK and RESET_B as Metal1 pins it routed clean in 19 s and 18 s. Magic's
+       ``lef write`` writes real shapes, not a band, so "OBS like the Metal2 band" was wrong.
+     - serious
+     - CLK and RESET_B as Metal1 pins that reach a kept access track, as Q does, and the spines
+       as OBS shapes from Magic; the block's time measured into ``doc/ci.rst``.
+     - the wording in ``doc/template.rst`` is corrected; the rest not built; pending row
+       ``plan:cell:sfg_dfrbq_1``
+   * - 29
+     - Two spines on one track that meet in neighbouring slots fail M3.b (0.12 um end gap) and
+       short their pads, and a spine with drops in two neighbouring slots alone fails M3.d.
+       Counting each spine over its drop slots inclusive, the orders need 9 to 10 Metal3 tracks,
+       one more than ``study/floorplan.py`` reports, and a rerun with the first draft's spine
+       list did not give the figures then written.
+     - minor
+     - Count each spine over its drop slots inclusive with a free slot between two spines on one
+       track, extend any spine to at least 0.72 um, and write the figures from a rerun.
+     - not fixed in ``study/floorplan.py``; the figures in ``doc/template.rst`` are from the
+       rerun on the revised schematic with ck3 among the spines; pending row
+       ``plan:cell:sfg_dfrbq_1``
+   * - 30
+     - A drop in a slot at the cell's edge distance (0.30 um from the side) puts its 0.72 um pad
+       0.06 um past the side, so two abutted cells' pads overlap by 0.12 um and short two
+       instances' nets; the deck passes it, since merged shapes give no spacing marker. A drop
+       0.49 um from the side was clean.
+     - minor
+     - Grow pads inwards at the end slots, or keep drops at least 0.465 um from a side, and add
+       the case to the abutment check.
+     - not fixed; pending row ``plan:cell:sfg_dfrbq_1``
+
+What held in its runs: Via2 at the 0.41 um slot pitch on one spine, drops of two spines in
+neighbouring slots on neighbouring tracks, and a 0.22 x 0.66 um pad between two wires were clean;
+spine y values fall on the platform's Metal3 tracks in both row orientations; and with Metal3
+blocked over most of each flip-flop, OpenROAD still routed the 12-flip-flop block to zero
+violations by moving traffic to Metal5. It did not run the row compiler or router with pads, a
+real flip-flop layout, Magic's LEF, extraction, LVS, the antenna step, signoff's routed DRC on the
+merged block, or a block denser than about 55% of its sites. The 108 um flip-flop is wider than
+``flow/block``'s 74.4 um rows.
+

@@ -21,15 +21,21 @@ Branches and clocks
 Each branch has one inverter of CLK (cb1, cb2, cb3), and with the CLK pin itself that pair clocks
 the branch's TG in the master and in the slave and the hold devices of its C-element (CE_B for
 branch 1, CE_C for branch 2, cg-inv2 for branch 3) in both latches. The master's TG3 is the one
-exception. It takes c3 = !cb3 and c3m = !c3, one and two stages after cb3, so that it opens only
-once slave TG3 (on CLK and cb3) has closed at the falling CLK edge. At the rising edge master TG3
-closes two to three inverter delays after slave TG3 has opened, so the hold time of D covers that
-overlap.
+exception. Branch 3 has a second inverter of CLK, ck3, and master TG3 takes c3 = !ck3 and
+c3m = !c3, so that it opens only once slave TG3 (on CLK and cb3) has closed at the falling CLK
+edge. At the rising edge master TG3 closes two to three inverter delays after slave TG3 has
+opened, so the hold time of D covers that overlap. ck3 also starts both late clocks, so that a
+strike on cb3 can't both open a TG3 and re-arm a late clock (finding 23 of
+``doc/design_review.rst``), and slave cg-inv2's hold NMOS takes se, the slave's own inverter of
+CLK, instead of cb3.
 
 The master's inputs are NAND gates of D and each branch's reset, so an open master writes a 0
-while RESET_B is low. The slave's branch 1 and 2 take inverting C-elements of master (n1, qs) and
-master (n2, qs), which float while the two copies disagree, and slave branch 3 takes master qs
-through an inverter of its own. The slave then holds D's level on qs, and Q is qs through two
+while RESET_B is low. The slave's branch 1 and 2 take inverting C-elements of all three master
+copies (n1, n2, qs), which float while any two disagree, and slave branch 3 takes master qs
+through an inverter of its own. The plan asks for filters of (n1, qs) and (n2, qs). Those let a
+master pair <n1, qs> struck before the falling edge write two slave copies wrong, which flipped
+Q from 50 fC (finding 21), so the filters take the third copy as well; master n2 is only a gate
+load on filter 1, so the branch rules below still hold. The slave then holds D's level on qs, and Q is qs through two
 inverters.
 
 Each latch has its own late clock, built as in sfg_dlhq_1. The master's (mg3a, mg3ab) is high
@@ -74,12 +80,15 @@ high and with CLK low.
 Review
 ------
 
-A fresh reviewer hunted faults in this schematic before any layout and stopped at five, three of
-them serious: a master <n1, qs> pair just before the falling edge that flips Q through filter 1
-and sdi3, the late windows that give Q a critical charge of 15 to 30 fC around both edges, and a
-strike on cb3 that opens a TG3 and re-arms its latch's late clock. They are findings 21 to 25 of
-``doc/design_review.rst``, with their proposed fixes. None is fixed yet, and each stands on the
-pending list.
+A fresh reviewer hunted faults in the first draft of this schematic before any layout and stopped
+at five, three of them serious: a master <n1, qs> pair just before the falling edge that flips Q
+through filter 1 and sdi3, the late windows that give Q a critical charge of 15 to 30 fC around
+both edges, and a strike on cb3 that opens a TG3 and re-arms its latch's late clock. They are
+findings 21 to 25 of ``doc/design_review.rst``. The three-input filters and ck3 above fix the
+first and the third, and ``tests/test_dfrbq_schematic.py`` strikes both cases on the schematic.
+The late windows (22), qs held by charge through each window (24) and the third of a difference
+between CLK to Q rise and fall (25) are not fixed and stand on the pending list. The revised
+schematic went to another fresh reviewer before any layout.
 
 Characterisation
 ----------------
@@ -114,10 +123,10 @@ Layout
 No layout exists yet. The row compiler of sfg_dlhq_1 wires one row of stages with Metal1 bars
 joined on the ten Metal2 tracks of the band, and the latch alone has ten nets crossing its busiest
 cut. ``sfg/cells/dfrbq.py`` builds the flip-flop's 27 stage groups from the latch's stages (the
-same 180 devices as the schematic), and ``python -m study.floorplan`` searches their order by
-simulated annealing, four seeds of 6000 moves each. On 2026-12-20 the best order it found had 14
-nets crossing its busiest cut (15 from three of the seeds), against the band's ten tracks, so no
-order that it tried can be wired. The flip-flop needs more wiring than the template gives, for
-example a band of horizontal Metal3 tracks for the long clock and reset nets, and that template
-change needs its own review before it is drawn. Until then the cell, its Liberty and its benches
-stay on the pending list.
+same 186 devices as the revised schematic), and ``python -m study.floorplan`` searches their order
+by simulated annealing, four seeds of 6000 moves each. On 2026-12-20 the best order it found for
+the revised schematic had 15 nets crossing its busiest cut (16 from two of the seeds; the first
+draft gave 14), against the band's ten tracks, so no order that it tried can be wired. The
+flip-flop needs more wiring than the template gives. Metal3 spines for the clock and reset nets
+are proposed in ``doc/template.rst``, and that template change gets its own review before it is
+drawn. Until then the cell, its Liberty and its benches stay on the pending list.

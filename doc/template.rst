@@ -113,6 +113,38 @@ middle of the cell, so D and GATE run only over them. The kit's DRC deck is run 
 ranges, and at the odd values next to those ends, by ``python -m sfg.primitives_drc`` in
 ``make test``, because signoff checks only library cells.
 
+Proposed change: Metal3 spines for the flip-flop
+-------------------------------------------------
+
+This change is proposed and not built. The flip-flop's stage groups need more horizontal wiring
+than the band's ten Metal2 tracks: the best order that ``python -m study.floorplan`` found on
+2026-12-20 has 15 nets crossing its busiest cut (``doc/flipflop.rst``). We propose that a cell
+may run some nets on horizontal Metal3 spines, one net per spine, at the y of the band's tracks
+k = 1 to 10. A spine drops to each of its net's Metal1 bars through Via2, a Metal2 landing pad of
+at least 0.144 um2 (M2.d) and Via1, stacked at the bar's slot on the spine's track, so that the
+pad takes that Metal2 place from the other nets and the spine itself takes no Metal2 track.
+Metal3 widths, spaces and enclosures come from the kit's deck (M3.a, M3.b, M3.c, M3.c1, M3.d,
+V2.a, V2.b, V2.c, V2.c1), and Magic's ``lef write`` puts the spines into the LEF's OBS as
+shapes, as it does the band's Metal2 wires. In the block, Metal3 is a horizontal routing layer,
+so the router must pass over such a cell on Metal5 or go round it.
+
+For sfg_dfrbq_1 the spines would carry the CLK pin, the branch clocks cb1, cb2, cb3 and ck3,
+RESET_B and the six branch reset nets. With those twelve nets on spines, ``python -m
+study.floorplan --spines CLK,cb1,cb2,cb3,ck3,r1,rb1,r2,rb2,r3,rb3,RESET_B`` found an order on
+2026-12-20 whose busiest cut has 8 Metal2 nets and whose busiest Metal3 cut has 8 spines, both
+within the ten tracks. That count leaves out the Metal2 places that the landing pads take, the split slots and
+the via spacing, so it shows only that the change is not ruled out by counting.
+
+A fresh reviewer found five faults in this proposal (findings 26 to 30 of
+``doc/design_review.rst``), three of them serious. A split slot's NMOS spine must lie two tracks
+below its PMOS spine, which no track pair satisfies for both TGs of branch 1 or 2 as they are
+drawn; a landing pad that meets M2.d takes about 0.72 um of its track, and counting pads the
+orders need 11 or 12 Metal2 places at some cut; and CLK and RESET_B must stay Metal1 pins, since
+whole Metal3 spine pins made the block's pin access take about 13 core-minutes and a band
+rectangle as OBS left CLK with no access point. The proposal is therefore not ready to draw: the
+TGs of branches 1 and 2 need split gate slots, the floorplan study must count pads and spine ends,
+and the change must be reviewed again.
+
 Rows in a block
 ---------------
 

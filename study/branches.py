@@ -22,7 +22,7 @@ RAILS = ("VDD", "VSS")
 # The nets of each branch: data into each latch, the clock pair, the reset pair. The late clocks of the two latches
 # are no branch's: they bridge CE_B onto n1 by design, as in sfg_dlhq_1.
 BRANCH_NETS = {1: ("mdi1", "sdi1", "cb1", "r1", "rb1"), 2: ("mdi2", "sdi2", "cb2", "r2", "rb2"),
-               3: ("mdi3", "sdi3", "cb3", "c3", "c3m", "r3", "rb3")}
+               3: ("mdi3", "sdi3", "cb3", "ck3", "c3", "c3m", "r3", "rb3")}
 RESETS = ("r1", "rb1", "r2", "rb2", "r3", "rb3")
 
 

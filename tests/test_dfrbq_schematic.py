@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from char import corners, spice
-from study import branches
+from study import branches, upset
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "sfg_dfrbq_1.spice"
@@ -94,3 +94,50 @@ def test_q_takes_d_at_the_rising_edge_stays_at_the_falling_edge_and_resets_in_bo
         if not reset_here:
             assert np.all(np.abs(q[window] - wanted) < 0.1), f"Q moved at the falling edge at {fall * 1e9:g} ns"
         assert abs(level(rise + PERIOD - 0.5e-9) - expected) < 0.1, f"Q before the rising edge at {(rise + PERIOD) * 1e9:g} ns"
+
+
+# Strikes of the review of the schematic (doc/design_review.rst, findings 21 and 23), on the revised schematic
+
+def strike_lines(strikes):
+    """Sources of double-exponential strikes [(net, time, fC, 'up' or 'down')], as the upset bench makes them."""
+    lines = []
+    for k, (net, time, charge, sense) in enumerate(strikes):
+        shape = [(0.0, 0.0)] + [(time + t, current) for t, current in upset.pulse(charge * 1e-15)]
+        low, high = (f"s{k}", "0") if sense == "down" else ("0", f"s{k}")
+        lines += [f"vs{k} xdut.{net} s{k} 0", f"is{k} {low} {high} {upset.pwl(shape)}"]
+    return lines
+
+
+def struck(tmp_path, corner_name, rises, data, strikes, end):
+    """Q over a run whose CLK rises at each of rises (high for 5 ns), with D as pwl points and RESET_B high."""
+    corner = corners.corner(corner_name)
+    vdd = corner.vdd
+    clock = [(0, 0)]
+    for rise in rises:
+        clock += [(rise, 0), (rise + RAMP, vdd), (rise + 5e-9, vdd), (rise + 5e-9 + RAMP, 0)]
+    lines = [f"* sfg_dfrbq_1 struck at {corner_name}", spice.header(corner).rstrip(), f".include {SCHEMATIC}",
+             "xdut clk d rb q vdd 0 sfg_dfrbq_1", f"vvdd vdd 0 {vdd}", f"vclk clk 0 pwl({points(clock)})",
+             f"vd d 0 pwl({points([(t, level * vdd) for t, level in data])})", f"vrb rb 0 pwl(0 0 0.5n 0 0.55n {vdd})", "cq q 0 10f",
+             *strike_lines(strikes), ".option klu method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-16", ".control",
+             f"tran 10p {end:.6g} 0 10p", "wrdata wave.txt v(q)", f"echo {spice.DONE}", "quit", ".endc", ".end", ""]
+    spice.run("\n".join(lines), tmp_path, "struck")
+    wave = np.loadtxt(tmp_path / "wave.txt")
+    return wave[:, 0], wave[:, 1] / vdd
+
+
+@pytest.mark.parametrize("corner_name, charge, before", [("tt", 100, 300e-12), ("tt", 50, 200e-12), ("ss", 50, 500e-12)])
+def test_a_master_pair_of_n1_and_qs_before_the_falling_edge_leaves_q_right(tmp_path, corner_name, charge, before):
+    """Q = 1; <m_n1, m_qs> struck while CLK is high, before it falls at 8 ns: m_n1 holds 0 and m_qs 0 (both against
+    their n+ and p+ drains, pulled up), and Q must be right at the end of the cycle."""
+    hit = 8e-9 - before
+    time, q = struck(tmp_path, corner_name, (3e-9, 13e-9), [(0, 1), (1, 1)],
+                     [("m_n1", hit, charge, "up"), ("m_qs", hit, charge, "up")], 12.9e-9)
+    assert q[-1] > 0.9, f"Q is {q[-1]:.2f} of VDD at the end of the cycle"
+
+
+def test_a_strike_on_cb3_while_clk_is_high_keeps_q_off_d(tmp_path):
+    """Q = 0; D rises 0.5 ns after the rising edge at 3 ns; 100 fC pulls cb3 up 1 ns before CLK falls at 8 ns. Q must
+    stay 0 through the falling edge to the next rising edge."""
+    time, q = struck(tmp_path, "tt", (3e-9, 13e-9), [(0, 0), (3.5e-9, 0), (3.55e-9, 1), (11.5e-9, 1), (11.55e-9, 0)],
+                     [("cb3", 7e-9, 100, "up")], 12.9e-9)
+    assert q.max() < 0.5, f"Q reached {q.max():.2f} of VDD"

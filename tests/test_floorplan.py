@@ -29,6 +29,17 @@ def test_both_nets_of_a_contact_slot_count():
     assert floorplan.crossing(slots) == (2, 0)
 
 
+def test_counted_nets_only():
+    slots = row("a", "b", "c", "a", "c", "b")
+    assert floorplan.crossing(slots) == (3, 2)
+    assert floorplan.crossing(slots, lambda net: net != "b") == (2, 2)
+    assert floorplan.crossing(slots, lambda net: net == "b") == (1, 1)
+
+
+def test_a_spine_that_the_cell_lacks_fails():
+    assert floorplan.main(["--seeds", "1", "--moves", "1", "--spines", "CLK,no_such_net"]) == 2
+
+
 def test_an_empty_row_or_no_move_fails():
     with pytest.raises(floorplan.FloorplanError):
         floorplan.crossing([])
@@ -39,3 +50,4 @@ def test_an_empty_row_or_no_move_fails():
 def test_search_is_fixed_by_its_seed():
     groups = {"one": row("a", "b"), "two": row("b", "c"), "three": row("a", "c")}
     assert floorplan.search(groups, 3, 50) == floorplan.search(groups, 3, 50)
+    assert floorplan.search(groups, 3, 50, ("b",)) == floorplan.search(groups, 3, 50, ("b",))

@@ -48,13 +48,14 @@ def stages(l_keeper=1000, l_delay=5000):
     m, s = MASTER, SLAVE
     found = {
         "m_n3b": n3b_cluster(m, l_keeper), "s_n3b": n3b_cluster(s, l_keeper),
-        "m_late": dlhq.late_clock("cb3", "c3", "me", "mg3d", m.late, m.late_b, l_delay),
-        "s_late": dlhq.late_clock("CLK", "cb3", "se", "sg3d", s.late, s.late_b, l_delay),
+        "m_late": dlhq.late_clock("ck3", "c3", "me", "mg3d", m.late, m.late_b, l_delay),
+        "s_late": dlhq.late_clock("CLK", "ck3", "se", "sg3d", s.late, s.late_b, l_delay),
         "m_front3": joined(nand("D", "rb3", "mdi3"), transmission_gate("mdi3", m.qs, "c3m", "c3", *MAIN),
                            flipped(dlhq.held_inverter(m.qb, m.qs, ("CLK", "cb3"), (m.late_b, m.late), "xmcginv2"))),
-        "clock3": joined(inverter("CLK", "cb3", *SMALL), flipped(inverter("cb3", "c3", *SMALL)), inverter("c3", "c3m", *SMALL)),
+        "clock3": joined(inverter("CLK", "cb3", *MAIN), flipped(inverter("CLK", "ck3", *SMALL)), inverter("ck3", "c3", *SMALL),
+                         flipped(inverter("c3", "c3m", *SMALL))),
         "s_front3": joined(inverter(m.qs, "sdi3", *MAIN), transmission_gate("sdi3", s.qs, "CLK", "cb3", *MAIN),
-                           flipped(dlhq.held_inverter(s.qb, s.qs, ("cb3", "CLK"), (s.late_b, s.late), "xscginv2"))),
+                           flipped(dlhq.held_inverter(s.qb, s.qs, ("se", "CLK"), (s.late_b, s.late), "xscginv2"))),
         "reset3": joined(inverter("RESET_B", "r3", *SMALL), flipped(inverter("r3", "rb3", *SMALL))),
         "m_qb": c_element((m.n1, m.n2, m.n3b), m.qb, *SMALL), "s_qb": c_element((s.n1, s.n2, s.n3b), s.qb, *SMALL),
         "m_resilient": resilient(m, ("CLK", "CLK"), ("cb1", "cb2")),
@@ -64,10 +65,10 @@ def stages(l_keeper=1000, l_delay=5000):
         "force_c": forcing("r1", s.n1, "rb3", m.n3b), "force_d": forcing("r2", s.n2, "rb3", m.qs),
         "force_e": forcing("r3", s.n3b, "rb3", s.n3), "force_f": forcing("r3", s.qs, "rb1", s.qb),
     }
-    for k, (master_node, slave_node) in ((1, (m.n1, s.n1)), (2, (m.n2, s.n2))):
+    for k, (master_node, other, slave_node) in ((1, (m.n1, m.n2, s.n1)), (2, (m.n2, m.n1, s.n2))):
         found[f"m_front{k}"] = joined(nand("D", f"rb{k}", f"mdi{k}"), transmission_gate(f"mdi{k}", master_node, f"cb{k}", "CLK", *MAIN))
         found[f"clock{k}"] = inverter("CLK", f"cb{k}", *SMALL)
-        found[f"s_front{k}"] = joined(c_element((m.qs, master_node), f"sdi{k}", *MAIN),
+        found[f"s_front{k}"] = joined(c_element((m.qs, other, master_node), f"sdi{k}", *MAIN),
                                       transmission_gate(f"sdi{k}", slave_node, "CLK", f"cb{k}", *MAIN))
         found[f"reset{k}"] = joined(inverter("RESET_B", f"r{k}", *SMALL), flipped(inverter(f"r{k}", f"rb{k}", *SMALL)))
     return found

@@ -15,12 +15,15 @@ XNR nm RB VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 XNA Y A nm VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 .ends sfg_dfrbq_1_nand
 
-* slave input filter: inverting C-element of two master copies, which floats while they disagree
-.subckt sfg_dfrbq_1_filter A B Y VDD VSS
-XPB pm B VDD VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
-XPA Y A pm VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
-XNB nm B VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-XNA Y A nm VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+* slave input filter: inverting C-element of the three master copies, which floats while any two disagree; C is at
+* the rails and A next to Y
+.subckt sfg_dfrbq_1_filter A B C Y VDD VSS
+XPC pm1 C VDD VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
+XPB pm2 B pm1 VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
+XPA Y A pm2 VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
+XNC nm1 C VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XNB nm2 B nm1 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XNA Y A nm2 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 .ends sfg_dfrbq_1_filter
 
 * clocked inverter of the least width
@@ -96,16 +99,20 @@ XNL Y EN nm2 VSS sg13_lv_nmos w=0.30u l=1.0u ng=1 m=1
 
 .subckt sfg_dfrbq_1 CLK D RESET_B Q VDD VSS
 
-* branch clocks: cbk = !CLK serves master and slave of branch k. Master TG3 takes c3 and c3m, one and two stages
-* after cb3, so that it opens only once slave TG3 (CLK and cb3) has closed
+* branch clocks: cbk = !CLK serves master and slave of branch k. In branch 3, cb3 clocks only slave TG3 and the hold
+* devices of both cg-inv2, and an inverter of its own, ck3 = !CLK, starts c3 and c3m for master TG3 (so that it
+* opens only once slave TG3 has closed) and both late clocks, so that no one net both opens a TG3 and re-arms a late
+* clock
 XCB1N cb1 CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XCB1P cb1 CLK VDD VDD sg13_lv_pmos w=0.46u l=0.13u ng=1 m=1
 XCB2N cb2 CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XCB2P cb2 CLK VDD VDD sg13_lv_pmos w=0.46u l=0.13u ng=1 m=1
-XCB3N cb3 CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XCB3P cb3 CLK VDD VDD sg13_lv_pmos w=0.46u l=0.13u ng=1 m=1
-XC3N c3 cb3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XC3P c3 cb3 VDD VDD sg13_lv_pmos w=0.46u l=0.13u ng=1 m=1
+XCB3N cb3 CLK VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XCB3P cb3 CLK VDD VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
+XCK3N ck3 CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XCK3P ck3 CLK VDD VDD sg13_lv_pmos w=0.46u l=0.13u ng=1 m=1
+XC3N c3 ck3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XC3P c3 ck3 VDD VDD sg13_lv_pmos w=0.46u l=0.13u ng=1 m=1
 XC3MN c3m c3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XC3MP c3m c3 VDD VDD sg13_lv_pmos w=0.46u l=0.13u ng=1 m=1
 
@@ -142,9 +149,9 @@ XMKEEP m_n3 m_qb m_n3b mg3ab mg3a VDD VSS sfg_dfrbq_1_keeper
 XMC3 m_n1 m_n2 m_n3b m_qb VDD VSS sfg_dfrbq_1_c3
 XMCGINV2 m_qb m_qs CLK cb3 mg3ab mg3a VDD VSS sfg_dfrbq_1_cinvh
 
-* master late clock: mg3d rises at once through a PMOS on c3 and falls late through a long NMOS on me = !cb3
-XMEN me cb3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XMEP me cb3 VDD VDD sg13_lv_pmos w=0.46u l=0.13u ng=1 m=1
+* master late clock: mg3d rises at once through a PMOS on c3 and falls late through a long NMOS on me = !ck3
+XMEN me ck3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMEP me ck3 VDD VDD sg13_lv_pmos w=0.46u l=0.13u ng=1 m=1
 XMG3DN mg3d me VSS VSS sg13_lv_nmos w=0.30u l=5.0u ng=1 m=1
 XMG3DP mg3d c3 VDD VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
 XMG3ABN mg3ab mg3d VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
@@ -160,10 +167,10 @@ XMRN3B m_n3b r1 VDD VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
 XMRQB m_qb r1 VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 XMRQS m_qs rb3 VDD VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
 
-* slave, open while CLK is high: branches 1 and 2 through filters of master (n1, qs) and (n2, qs), branch 3 through
-* an inverter of master qs
-XSDI1 m_n1 m_qs sdi1 VDD VSS sfg_dfrbq_1_filter
-XSDI2 m_n2 m_qs sdi2 VDD VSS sfg_dfrbq_1_filter
+* slave, open while CLK is high: branches 1 and 2 through filters of master (n1, n2, qs), so that no master pair
+* passes them, branch 3 through an inverter of master qs
+XSDI1 m_n1 m_n2 m_qs sdi1 VDD VSS sfg_dfrbq_1_filter
+XSDI2 m_n2 m_n1 m_qs sdi2 VDD VSS sfg_dfrbq_1_filter
 XSDI3N sdi3 m_qs VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 XSDI3P sdi3 m_qs VDD VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
 XSTG1 sdi1 s_n1 CLK cb1 VDD VSS sfg_dfrbq_1_tg
@@ -179,13 +186,13 @@ XSN2BP s_n2b s_n2 VDD VDD sg13_lv_pmos w=0.46u l=0.13u ng=1 m=1
 XSCGINV1 s_n3 s_n3b sg3a sg3ab VDD VSS sfg_dfrbq_1_cinvs
 XSKEEP s_n3 s_qb s_n3b sg3ab sg3a VDD VSS sfg_dfrbq_1_keeper
 XSC3 s_n1 s_n2 s_n3b s_qb VDD VSS sfg_dfrbq_1_c3
-XSCGINV2 s_qb s_qs cb3 CLK sg3ab sg3a VDD VSS sfg_dfrbq_1_cinvh
+XSCGINV2 s_qb s_qs se CLK sg3ab sg3a VDD VSS sfg_dfrbq_1_cinvh
 
-* slave late clock: sg3d rises at once through a PMOS on cb3 and falls late through a long NMOS on se = !CLK
+* slave late clock: sg3d rises at once through a PMOS on ck3 and falls late through a long NMOS on se = !CLK
 XSEN se CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XSEP se CLK VDD VDD sg13_lv_pmos w=0.46u l=0.13u ng=1 m=1
 XSG3DN sg3d se VSS VSS sg13_lv_nmos w=0.30u l=5.0u ng=1 m=1
-XSG3DP sg3d cb3 VDD VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
+XSG3DP sg3d ck3 VDD VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
 XSG3ABN sg3ab sg3d VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 XSG3ABP sg3ab sg3d VDD VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
 XSG3AN sg3a sg3ab VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1

@@ -424,8 +424,8 @@ an extracted netlist covers any of them.
      - not fixed. The revision widened the cb3 inverter to 0.50/0.76 um and took c3, me and
        XSG3DP off cb3, and the reviewer's bench then gave 272.9 and 185.8 ps at tt and 403.5 and
        278.2 ps at ss (2026-12-20): cb3 turns 47 ps after CLK, but a rising slave qs still takes
-       143 ps against 81 ps for a falling one, because slave cg-inv2 drives until the slave's
-       late clock has closed it. Pending row ``review:dfrbq:25`` (the delay-matching rows
+       143 ps against 81 ps for a falling one, because slave cg-inv2's hold NMOS stays on until
+       se falls (finding 33). Pending row ``review:dfrbq:25`` (the delay-matching rows
        ``sfg:spec:dfrbq_cq_match`` stand as well)
 
 What held in its runs: Q takes D at the rising edge and resets in both phases at tt and ss; with
@@ -526,4 +526,89 @@ violations by moving traffic to Metal5. It did not run the row compiler or route
 real flip-flop layout, Magic's LEF, extraction, LVS, the antenna step, signoff's routed DRC on the
 merged block, or a block denser than about 55% of its sites. The 108 um flip-flop is wider than
 ``flow/block``'s 74.4 um rows.
+
+Review of the revised flip-flop schematic
+-----------------------------------------
+
+The schematic revised after findings 21 to 25 (three-input filters, ck3, se on slave cg-inv2's
+hold NMOS, a wider cb3 inverter) went to a seventh reviewer who had no part in it, with the same
+requirements and the earlier findings, before any layout. It ran its own ngspice benches on the
+schematic (no wiring capacitance, 10 fF on Q, CLK at 10 ns with 50 ps edges, the upset bench's
+pulse with the sense of the junction, D moving to the other level 150 ps after each rising edge),
+stopping at five. The figures are its own, and it tried each proposed fix only in the runs named.
+None is fixed yet, and no run of ours covers them; each stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - ck3 opens master TG3 through c3 and c3m and re-arms the master's late clock through c3
+       and me, so a strike on it inside the master's window, while m_qs is held by charge, makes
+       Q follow D. At ss with Q = 0, 10 fC pulling ck3 up 600 ps after the rise left Q wrong for
+       1.23 ns; 100 fC from 200 to 800 ps (tt) or 1400 ps (ss) after the rise, for 0.9 and
+       1.5 ns; a 10 fC pull-down on c3 for 0.48 ns (tt) and 0.74 ns (ss). 5 fC held, and c3m
+       alone held at 50 fC.
+     - serious
+     - Proposed: TG3's PMOS in series with a PMOS on CLK, its NMOS in series with an NMOS on cb3,
+       and XMG3DP in series with a PMOS on CLK; tried by the reviewer, 100 fC on ck3, c3, c3m or
+       cb3 then held at tt and ss, and the master's window grew from 1.03 to 1.15 ns at tt.
+     - not fixed; pending row ``review:dfrbq:31``
+   * - 32
+     - After the falling edge s_qs is held by charge until sg3a falls (0.96 ns at tt, 1.65 ns at
+       ss), and cb3 still drives slave TG3's PMOS, so a pull-down on cb3 in that time lets the open
+       master write s_qs: with Q = 0 and D = 1, 100 fC 400 ps after the fall left Q wrong for
+       0.50 ns at tt, and 600 ps after it for 0.77 ns at ss; 20 fC gave 0.40 ns at tt. Q = 1 held.
+       Our rerun of the seven cb3 cases for finding 23 struck nowhere in this window.
+     - serious
+     - Proposed: a PMOS on se in series with slave TG3's PMOS and the se inverter at
+       1.00/1.52 um; tried by the reviewer, 100 fC on cb3 200 to 1000 ps after the fall then held
+       at tt and ss.
+     - not fixed; pending row ``review:dfrbq:32``
+   * - 33
+     - CLK to Q rise still waits for se: 272.9 and 185.8 ps at tt, 403.5 and 278.2 ps at ss (38%
+       and 37% of the mean apart). se falls 152 ps (tt) after CLK, because its 0.30/0.46 um
+       inverter also drives the 5 um gate of XSG3DN, while cb3 falls after 27 ps. Finding 25's
+       covering text and this document's description of the clocks were wrong about this.
+     - minor
+     - Proposed: a wider se inverter (1.00/1.52 um gave 225.1 and 185.9 ps at tt) or an inverter
+       of CLK of its own for slave cg-inv2's hold NMOS.
+     - not fixed; the description in ``doc/flipflop.rst`` is corrected; pending row
+       ``review:dfrbq:25``
+   * - 34
+     - The three-input filters set the least CLK-high pulse: at ss, with D changed 2 ns before a
+       pulse of 400 ps or less (D = 1) or 350 ps or less (D = 0), Q takes the new level and goes
+       back 1.4 to 2.0 ns after the falling edge, since filter 1's three series PMOS take about
+       700 ps to pull s_n1 up. The plan's two-input filters fail at 350 and 300 ps, three-input
+       filters at 1.52/1.00 um at 300 and 250 ps; the kit Liberty gives sg13g2_dfrbp_1 176 ps.
+     - minor
+     - Proposed: double the filters' widths, and have char/'s pulse-width search judge Q at
+       least 2.5 ns after the falling edge at ss.
+     - not fixed; pending row ``review:dfrbq:34``
+   * - 35
+     - The hold time of D is positive, because master TG3 closes 85 to 117 ps (tt) and 130 to
+       183 ps (ss) after CLK rises while slave TG3 opens at once: a D fall 50 ps after the rise
+       pushes Q's rise out by 13% at tt and 37% at ss, so by char/'s 10% rule the hold of a
+       falling D is 50 to 75 ps (tt) and 75 to 100 ps (ss), against -56 and -32 ps for the
+       kit's sg13g2_dfrbp_1 at tt.
+     - minor
+     - Proposed: the gated master TG3 of finding 31, with which a D fall at 0 ps pushed Q out by
+       only 3.5% (tt) and 2.9% (ss).
+     - not fixed; pending row ``review:dfrbq:35``
+
+What held in its runs: with D opposite Q and CLK falls of 0.1 to 3 ns, Q never moved at tt, ss,
+ff, sf, fs or ss at -40 C; 100 fC on se, ck3, c3 and c3m outside the two windows above held; 14
+master pairs struck 400, 200 and 50 ps before the fall at 100 fC left Q right at the end of the
+cycle at both levels and corners (pairs with m_qs or m_qb still left Q wrong for 0.3 to 2.2 ns,
+which is finding 24); <m_n1, m_n2> held with CLK high for 2 us at ss; D sweeps across the setup
+boundary at ss never moved Q after the falling edge; and ``study/branches.py`` passed on the
+schematic and on both of its trial variants. It did not run pairs around the rising edge, slave
+pairs, strikes on the filters' stack nodes or on sdi1 and sdi2 near the edges, ladders below
+10 fC or with Q = 1, reset release or retention, strikes at ff, the least CLK-low pulse, other
+slews, or any extracted netlist.
 

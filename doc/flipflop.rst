@@ -40,9 +40,11 @@ inverters.
 
 Each latch has its own late clock, built as in sfg_dlhq_1. The master's (mg3a, mg3ab) is high
 while CLK is low and for a window after CLK rises; its slow stage pulls up through a PMOS on c3
-and down through a 5 um NMOS on an inverter of cb3. The slave's (sg3a, sg3ab) is high while CLK
-is high and for a window after CLK falls, from cb3 and an inverter of CLK. Slave TG3 never takes a
-late clock, so the path from CLK to Q is cb3 (for the PMOS side), slave TG3 and the output stage.
+and down through a 5 um NMOS on me, an inverter of ck3. The slave's (sg3a, sg3ab) is high while
+CLK is high and for a window after CLK falls, from a PMOS on ck3 and a 5 um NMOS on se, an
+inverter of CLK. Slave TG3 never takes a late clock, so the path from CLK to Q is cb3 (for the
+PMOS side), slave TG3 and the output stage, but a rising Q also waits for se to turn off slave
+cg-inv2's hold NMOS (finding 33).
 
 Reset
 -----
@@ -88,7 +90,11 @@ findings 21 to 25 of ``doc/design_review.rst``. The three-input filters and ck3 
 first and the third, and ``tests/test_dfrbq_schematic.py`` strikes both cases on the schematic.
 The late windows (22), qs held by charge through each window (24) and the third of a difference
 between CLK to Q rise and fall (25) are not fixed and stand on the pending list. The revised
-schematic went to another fresh reviewer before any layout.
+schematic went to another fresh reviewer before any layout, who found five more faults
+(findings 31 to 35): a strike on ck3 or c3 in the master's window, or on cb3 in the slave's,
+still lets Q follow D for up to 1.5 ns, CLK to Q rise still waits for se, the three-input
+filters set the least CLK-high pulse, and the hold time of D is positive. None of those is fixed
+yet.
 
 Characterisation
 ----------------

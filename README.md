@@ -87,8 +87,8 @@ needs nothing of gdsfactory's routing or component library.
 | `cells/` | per cell, the schematic written as a SPICE netlist (never taken from the layout) and the generated Verilog model |
 | `lef/`, `lib/` | committed LEF and Liberty, each naming its generator |
 | `char/` | characterisation benches for combinational cells, latches and flip-flops with a clear, the Liberty writer and the Verilog generator |
-| `study/` | the latch's pre-layout benches (`study/latch_prelayout`), and the benches that signoff runs: retention, edge consistency, upset injection (`study/upset.py`, which strikes our latch and the kit's sg13g2_dlhq_1), node spacing from the layout (`study/spacing.py`) and the comparison with sg13g2_dlhq_1 (`study/kit.py`); the flip-flop's branch rules (`study/branches.py`) and the wiring count of its stage orders (`study/floorplan.py`) |
+| `study/` | the latch's pre-layout benches (`study/latch_prelayout`), and the benches that signoff runs: retention, edge consistency, upset injection (`study/upset.py`, which strikes our latch and the kit's sg13g2_dlhq_1), node spacing from the layout (`study/spacing.py`) and the comparison with sg13g2_dlhq_1 (`study/kit.py`) and the largest voltage across any device (`study/soa.py`); the flip-flop's branch rules (`study/branches.py`) and the wiring count of its stage orders (`study/floorplan.py`) |
 | `flow/` | our OpenROAD-flow-scripts platform (`flow/platform`) and the demonstration block (`flow/block`) |
 | `signoff/` | `sfg.toml`, the locked `sfg.limits.toml` and the pending list |
 | `tests/` | pytest tests, `tests/cases` (our own inputs), `tests/fixtures` (files from elsewhere), `tests/faults` (planted-bug patches) |
-| `doc/` | `template.rst`, `design_review.rst`, `ci.rst`, `upset.rst` (the upset study, its tables and the node spacing), `kit.rst` (the comparison with the kit latch), `flipflop.rst` (the flip-flop's design) |
+| `doc/` | `template.rst`, `design_review.rst`, `ci.rst`, `upset.rst` (the upset study, its tables and the node spacing), `kit.rst` (the comparison with the kit latch), `flipflop.rst` (the flip-flop's design), `devices.rst` (voltages across devices) |

@@ -167,11 +167,13 @@ XMKEEP m_n3 m_qb m_n3b mg3ab mg3a VDD VSS sfg_dfrbq_1_keeper
 XMC3 m_n1 m_n2 m_n3b m_qb VDD VSS sfg_dfrbq_1_c3
 XMCGINV2 m_qb m_qs CLK cb3 mg3ab mg3a VDD VSS sfg_dfrbq_1_cinvh
 
-* master late clock: mg3d rises at once through a PMOS on c3 in series with one on CLK, and falls late through a long
-* NMOS on me = !ck3
+* master late clock: mg3d rises at once through a PMOS on c3 in series with one on CLK, and falls late through a short
+* NMOS on me = !ck3 in series with a long NMOS that is always on, against an NMOS capacitor, as in the latch
 XMEN me ck3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMEP me ck3 VDD VDD sg13_lv_pmos w=0.46u l=0.13u ng=1 m=1
-XMG3DN mg3d me VSS VSS sg13_lv_nmos w=0.30u l=5.0u ng=1 m=1
+XMG3DCAP VSS mg3d VSS VSS sg13_lv_nmos w=0.50u l=0.90u ng=1 m=1
+XMG3DN mg3dn VDD VSS VSS sg13_lv_nmos w=0.30u l=3.0u ng=1 m=1
+XMG3DS mg3d me mg3dn VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XMG3DC mg3dp CLK VDD VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
 XMG3DP mg3d c3 mg3dp VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
 XMG3ABN mg3ab mg3d VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
@@ -208,12 +210,15 @@ XSKEEP s_n3 s_qb s_n3b sg3ab sg3a VDD VSS sfg_dfrbq_1_keeper
 XSC3 s_n1 s_n2 s_n3b s_qb VDD VSS sfg_dfrbq_1_c3
 XSCGINV2 s_qb s_qs se CLK sg3ab sg3a VDD VSS sfg_dfrbq_1_cinvh
 
-* slave late clock: sg3d rises at once through a PMOS on ck3 and falls late through a long NMOS on se = !CLK. se also
+* slave late clock: sg3d rises at once through a PMOS on ck3 and falls late through a short NMOS on se = !CLK in series
+* with a long NMOS that is always on, against an NMOS capacitor. se also
 * holds slave TG3's PMOS off while CLK is low and turns slave cg-inv2's hold NMOS off when CLK rises, so its inverter
 * is wide enough that a rising qs does not wait for it
 XSEN se CLK VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
 XSEP se CLK VDD VDD sg13_lv_pmos w=1.52u l=0.13u ng=1 m=1
-XSG3DN sg3d se VSS VSS sg13_lv_nmos w=0.30u l=5.0u ng=1 m=1
+XSG3DCAP VSS sg3d VSS VSS sg13_lv_nmos w=0.50u l=0.90u ng=1 m=1
+XSG3DN sg3dn VDD VSS VSS sg13_lv_nmos w=0.30u l=3.0u ng=1 m=1
+XSG3DS sg3d se sg3dn VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XSG3DP sg3d ck3 VDD VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
 XSG3ABN sg3ab sg3d VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 XSG3ABP sg3ab sg3d VDD VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
@@ -231,7 +236,7 @@ XSRQS s_qs r3 VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 * output: the slave holds D's level on qs, so Q is qs through two inverters. A rising qs comes later than a falling
 * one (slave TG3's PMOS waits for cb3 and se), so qo's NMOS is wide and its PMOS narrow, and Q's NMOS is narrower
 * than the kit's ratio, which brings CLK to Q rise and fall together
-XQON qo s_qs VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
+XQON qo s_qs VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
 XQOP qo s_qs VDD VDD sg13_lv_pmos w=0.38u l=0.13u ng=1 m=1
 XQN Q qo VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XQP Q qo VDD VDD sg13_lv_pmos w=1.52u l=0.13u ng=1 m=1

@@ -100,8 +100,9 @@ XTG2 di2 n2 GATE g2b VDD VSS sfg_dlhq_1_tg
 XCEC n1b n3 n2 g2b GATE VDD VSS sfg_dlhq_1_cec
 
 * branch 3: TG3, the late clock of cg-inv1 and cg-inv2, cg-inv1 and cg-inv2. The late clock's slow stage pulls g3d up
-* at once from g3b and down through a long NMOS whose gate g3e comes from an inverter of its own, so that the long
-* gate loads neither g3b nor TG3; two inverters give g3ab and g3a sharp edges
+* at once from g3b and down through a short NMOS on g3e, an inverter of its own, in series with a long NMOS that is
+* always on, against an NMOS capacitor; no channel charge of the long device moves at a GATE edge, so g3d stays
+* within the rails. Two inverters give g3ab and g3a sharp edges
 XDI3N di3 D VSS VSS sg13_lv_nmos w=0.39u l=0.13u ng=1 m=1
 XDI3P di3 D VDD VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
 XG3BN g3b GATE VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
@@ -109,7 +110,9 @@ XG3BP g3b GATE VDD VDD sg13_lv_pmos w=0.46u l=0.13u ng=1 m=1
 XTG3 di3 qs GATE g3b VDD VSS sfg_dlhq_1_tg
 XG3EN g3e GATE VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XG3EP g3e GATE VDD VDD sg13_lv_pmos w=0.46u l=0.13u ng=1 m=1
-XG3DN g3d g3e VSS VSS sg13_lv_nmos w=0.30u l=5.0u ng=1 m=1
+XG3DCAP VSS g3d VSS VSS sg13_lv_nmos w=0.30u l=1.5u ng=1 m=1
+XG3DN g3dn VDD VSS VSS sg13_lv_nmos w=0.30u l=3.0u ng=1 m=1
+XG3DS g3d g3e g3dn VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XG3DP g3d g3b VDD VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
 XG3ABN g3ab g3d VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 XG3ABP g3ab g3d VDD VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1

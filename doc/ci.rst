@@ -169,3 +169,25 @@ capacitances each. The kit's sg13g2_dfrbp_1, extracted the same way, took 16.1 c
 tt. The flip-flop's pre-layout edge bench (``doc/flipflop.rst``) costs about 41 core-minutes per
 corner and is not in CI either. Both must shrink before the flip-flop's Liberty and rows run in
 CI; the items stand on the pending list.
+
+Device voltages
+---------------
+
+The device-voltage bench (``doc/devices.rst``) runs both cells at both corners in one signoff
+bench: 78.8 s of processor time and 41 s of wall time for ``signoff sim signoff/sfg.toml soa``
+(the median of three runs on the 8-core development machine on 2026-12-21, nothing else
+running), about 1.3 core-minutes, most of it the flip-flop's 132 ns run. ``make test`` runs it in
+signoff's spec group and again in each fault's clean run of that group.
+
+With its late clocks' capacitors and the rule that keeps qb, qs and n3b from the clock nets,
+the flip-flop's row takes 237 rounds of the router instead of 76, and building its GDS about
+three minutes of one core instead of two (177 s under ``/usr/bin/time``, 2026-12-21); ``make`` builds it once and each of the two faults'
+copies again. The upset bench's watch after <n1, n2> runs a second time at half the step where
+ngspice stops on Q's flip, which it did once, at ss with the latch storing 1, in the run of
+2026-12-21; that is one more 20 us run of one latch.
+
+A whole ``.ci/run`` on a clean clone of the commit that added the bench (af28236), with an empty
+HOME and under ``/usr/bin/time``, took 1346 s of wall time and 72.4 core-minutes (4265 s user,
+82 s system) on the 8-core development machine on 2026-12-21, while other runs shared it; it
+printed 340 s for ``make`` and 1007 s for ``make test``. Against the 121.8 core-minutes of the
+run above it is low, and the reason was not looked into; the machine and its load differ.

@@ -819,3 +819,22 @@ D opposite through CLK falls of 0.1, 3 and 10 ns at tt, ss, ff, sf, fs and ss at
 RESET_B release swept around the falling edge at ss. It did not run pairs, ladders below 100 fC
 on the clock nets, strikes at ff, the setup of a falling D, removal, retention, leakage, energy,
 the least CLK-high pulse at tt, or any extracted netlist.
+
+Found after layout
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - Late-clock nodes floated while a long gate switched, and slave qb floated beside cb2 and
+       sg3ab: 1.62 V and 2.09 V across devices rated 1.6 V.
+     - serious
+     - Long NMOS always on, capacitor; qb, qs, n3b routed apart.
+     - dlhq_device_v, dfrbq_device_v

@@ -45,12 +45,19 @@ From ``signoff sim signoff/sfg.toml soa`` on 2026-12-21:
      - ss
      - Worst device
    * - sfg_dlhq_1
-     - 1.62 V
-     - 1.46 V
-     - the NMOS and PMOS that g3d drives, gate to drain: g3d rises to 1.62 V at each GATE fall,
-       since neither of its devices holds it while the gate of its 5 um NMOS rises
+     - 1.54 V
+     - 1.38 V
+     - the keeper's long PMOS, from n3b to its inner node
    * - sfg_dfrbq_1
-     - 2.09 V
-     - 1.89 V
-     - the slave keeper's PMOS on s_qb, gate to drain, at each capture of a 0: s_qb floats while
-       the copies turn over, and about 17 fF of wiring to cb2 and sg3ab pulls it to -0.56 V
+     - 1.54 V
+     - 1.37 V
+     - the master keeper's long PMOS, from m_n3b to its inner node
+
+Each late clock's slow node (g3d, mg3d, sg3d) falls through a short NMOS on the early clock in
+series with a long NMOS whose gate is on VDD, against an NMOS capacitor, so no long gate switches
+next to it; in the latch g3d stays within 0.05 V of the rails. In the flip-flop the router keeps
+qb and qs of each latch from every clock net and n3b from cb3 (``doc/flipflop.rst``).
+
+The largest voltage left is the keeper's. Its long devices still switch with the late clock, and
+a long PMOS that turns off lifts its inner node above VDD while the stack is open. It stays below
+the rating at tt and ss, and is listed as a weakness, since the fast corner (1.32 V) is not run.

@@ -43,14 +43,16 @@ Q from 50 fC (finding 21), so the filters take the third copy as well; master n2
 load on filter 1, so the branch rules below still hold. The slave then holds D's level on qs, and Q is qs through two
 inverters. A rising qs comes later than a falling one, since slave TG3's PMOS waits for cb3 and
 se and slave cg-inv2's hold NMOS fights it until se falls, so the first inverter (qo) is skewed
-to a 1.00 um NMOS and a 0.38 um PMOS and Q's NMOS is 0.74 um against its 1.52 um PMOS, which
+to a 0.80 um NMOS and a 0.38 um PMOS and Q's NMOS is 0.74 um against its 1.52 um PMOS, which
 brings CLK to Q rise and fall together (findings 25 and 33).
 
 Each latch has its own late clock, built as in sfg_dlhq_1. The master's (mg3a, mg3ab) is high
 while CLK is low and for a window after CLK rises; its slow stage pulls up through a PMOS on c3
-in series with one on CLK, and down through a 5 um NMOS on me, an inverter of ck3. The slave's
-(sg3a, sg3ab) is high while CLK is high and for a window after CLK falls, from a PMOS on ck3 and
-a 5 um NMOS on se, an inverter of CLK at 1.00/1.52 um. Slave TG3 never takes a late clock, so the
+in series with one on CLK, and down through a short NMOS on me, an inverter of ck3, in series
+with a 3 um NMOS that is always on, against an NMOS capacitor. The slave's (sg3a, sg3ab) is high
+while CLK is high and for a window after CLK falls, from a PMOS on ck3 and a short NMOS on se, an
+inverter of CLK at 1.00/1.52 um, with the same always-on NMOS and capacitor. Slave TG3 never
+takes a late clock, so the
 path from CLK to Q is cb3 and se (for the PMOS side), slave TG3 and the output stage.
 
 Reset
@@ -104,8 +106,8 @@ filters set the least CLK-high pulse, and the hold time of D is positive. The se
 master and slave TG3, the wider filters and se inverter and the skewed output stage described
 above answer all five on the schematic, and ``tests/test_dfrbq_schematic.py`` runs a case of
 each: the reviewers' strikes on ck3, c3 and cb3, a D fall at the rising edge, a 340 ps CLK-high
-pulse at ss, and CLK to Q rise and fall (218.3 and 211.2 ps at tt, 330.5 and 332.2 ps at ss, with
-50 ps CLK ramps and 10 fF on Q, 2026-12-21). A third fresh reviewer then found no upset in the
+pulse at ss, and CLK to Q rise and fall (207.5 and 204.2 ps at tt, 324.1 and 323.5 ps at ss, with
+50 ps CLK ramps and 10 fF on Q, pytest on 2026-12-21 with the late clocks' long NMOS always on). A third fresh reviewer then found no upset in the
 fixed schematic but four timing costs (findings 36 to 39): the least CLK-low pulse grew to about
 650 ps at ss, the least CLK-high pulse is still 320 to 340 ps at ss, CLK to Q rise and fall are
 3.1% apart at 100 ps slew and 10 fF at tt against the 2% target, and the setup of a rising D grew
@@ -213,7 +215,7 @@ the sweeps or the time step must be revisited before the rows run in ``signoff r
 Layout
 ------
 
-The PCell ``sfg_dfrbq_1`` (``sfg/cells/dfrbq.py``) draws the schematic's 190 devices as one row of
+The PCell ``sfg_dfrbq_1`` (``sfg/cells/dfrbq.py``) draws the schematic's 194 devices as one row of
 27 stage groups built from the latch's stages with the master's and slave's net names, on the
 template of ``doc/template.rst``. Every storage cluster (the resilient cell, the n3b cluster and
 C3 of each latch) has a tie bar on each side, one between two neighbouring clusters. The TGs are
@@ -226,10 +228,22 @@ slave, so that no slot holds two nodes of one latch.
 Its nets need more horizontal wiring than the band's ten Metal2 tracks (17 at the busiest cut of
 the order used), so the row is routed on Metal2 and Metal3 ("Metal3 in the band" in
 ``doc/template.rst``). The order of the groups is one that ``python -m study.floorplan`` found and
-the router joined. The cell is 125.76 um wide (262 sites), 633.83 um2, which is 12.0 times
+the router joined. The cell is 126.72 um wide (264 sites), 638.67 um2, which is 12.1 times
 sg13g2_dfrbp_1's 52.62 um2 against the goal of 6.0; the tie bars, the split TGs and the 0.41 um
-slot pitch cost most of it, as in the latch. Building it takes about two minutes, nearly all of
-it in the router. The PCell has no parameters yet.
+slot pitch cost most of it, as in the latch. Building it takes about three minutes of one core,
+nearly all of it in the router, which joins the row in 237 of its 300 rounds. Each late clock's
+capacitor stands beside the inverter of its slow node (mg3d, sg3d), 0.50 um wide and 0.90 um long;
+with the latch's arrangement, ahead of the long NMOS, none of eight orders routed. The PCell has
+no parameters yet.
+
+qb of each latch floats while a capture turns the latch's copies over, qs from the edge that
+closes the latch until its late clock turns cg-inv2 on, and n3b is held only by the weak keeper.
+A clock edge coupled into any of them pushes it past the rails, so the router keeps qb and qs of
+both latches off the tracks beside every clock net and off the clock nets' tracks on the other
+layer, and n3b likewise from cb3, its largest neighbour. In the extracted cell each qb and qs net
+has less than 2.4 fF to all the clock nets together, and the device-voltage bench (``python -m
+study.soa``) gives 1.537 V at tt and 1.374 V at ss (2026-12-21), across the master keeper's long
+PMOS, between m_n3b and the keeper's inner node.
 
 On 2026-12-21 the cell passed signoff's drc, lvs, lef and abutment checks (``signoff run
 --only drc,lvs,lef,abutment`` on a configuration that listed it with sfg_tap_1 and sfg_inv_1,

@@ -48,8 +48,8 @@ Results: second version
 -----------------------
 
 The figures below come from ``make`` and ``signoff sim signoff/sfg.toml kit --corner tt`` and
-``--corner ss`` on 2026-12-20, on the second version of sfg_dlhq_1 (74 devices, the commit that
-brought it). The first version's figures follow in the next section for comparison.
+``--corner ss`` on 2026-12-21, on the second version of sfg_dlhq_1 with its late clock's long
+NMOS always on (76 devices). The first version's figures follow in the next section for comparison.
 
 char/'s setup and pulse-width searches watch Q 6 ns after the last edge. With the 3.5 ns that they
 watched before, the ss setup came to 763.4 ps and the ss pulse to 753.8 ps: with D rising 680 ps
@@ -74,15 +74,15 @@ did not change.
      - 567.7
      - 174.4
      - 3.26
-     - 822.9
+     - 824.2
      - 247.8
-     - 3.32
+     - 3.33
      - at most 3.0
    * - least GATE pulse (ps)
-     - 521.6
+     - 523.7
      - 331.3
-     - 1.57
-     - 765.4
+     - 1.58
+     - 764.1
      - 361.2
      - 2.12
      - at most 3.0
@@ -95,100 +95,100 @@ did not change.
      -
      -
    * - GATE capacitance (fF)
-     - 32.87
+     - 32.23
      - 2.91
-     - 11.31
-     - 32.59
+     - 11.09
+     - 31.96
      - 2.80
-     - 11.63
+     - 11.40
      - at most 3.0 (larger pin)
    * - GATE to Q, Q rising (ps)
-     - 210.1
+     - 212.8
      - 220.9
      -
-     - 330.8
+     - 334.8
      - 333.7
      -
      -
    * - GATE to Q, Q falling (ps)
-     - 302.2
+     - 305.2
      - 231.3
      -
-     - 473.8
+     - 477.5
      - 352.5
      -
      -
    * - GATE to Q, slower (ps)
-     - 302.2
+     - 305.2
      - 231.3
-     - 1.31
-     - 473.8
+     - 1.32
+     - 477.5
      - 352.5
-     - 1.34
+     - 1.35
      - at most 1.5
    * - D to Q, Q rising (ps)
-     - 216.6
+     - 220.1
      - 236.8
      -
-     - 339.4
+     - 345.0
      - 358.5
      -
      -
    * - D to Q, Q falling (ps)
-     - 220.0
+     - 223.9
      - 211.9
      -
-     - 335.0
+     - 340.9
      - 322.1
      -
      -
    * - D to Q, slower (ps)
-     - 220.0
+     - 223.9
      - 236.8
-     - 0.93
-     - 339.4
-     - 358.5
      - 0.95
+     - 345.0
+     - 358.5
+     - 0.96
      - at most 1.2
    * - energy per GATE cycle (fJ)
-     - 321.2
+     - 307.4
      - 37.2
-     - 8.63
-     - 257.9
+     - 8.25
+     - 248.4
      - 30.2
-     - 8.54
+     - 8.23
      -
    * - leakage, D = 0, Q = 0 (nW)
-     - 1.841
+     - 1.400
      - 0.321
-     - 5.74
-     - 2.932
+     - 4.36
+     - 2.818
      - 1.628
-     - 1.80
+     - 1.73
      -
    * - leakage, D = 0, Q = 1 (nW)
-     - 2.145
+     - 1.704
      - 0.304
-     - 7.05
-     - 4.083
+     - 5.59
+     - 3.969
      - 1.370
-     - 2.98
+     - 2.90
      -
    * - leakage, D = 1, Q = 0 (nW)
-     - 2.085
+     - 1.643
      - 0.383
-     - 5.44
-     - 4.864
+     - 4.29
+     - 4.751
      - 2.103
-     - 2.31
+     - 2.26
      -
    * - leakage, D = 1, Q = 1 (nW)
-     - 2.085
+     - 1.643
      - 0.315
-     - 6.61
-     - 4.147
+     - 5.21
+     - 4.033
      - 1.544
-     - 2.69
+     - 2.61
      -
    * - area (um2)
      - 246.8
@@ -206,15 +206,15 @@ almost 4; both stay in ``signoff/pending`` with these figures, as does the area 
 Against the first version, the setup time fell from 7.1 to 3.3 times the kit's at tt and from 7.4
 to 3.3 at ss, and the least GATE pulse from 3.7 to 1.6 and from 5.2 to 2.1: the late clock is one
 slow stage and two inverters instead of a chain of series stacks, and the keeper no longer fights
-cg-inv1 on a write. GATE to Q went from 1.48 and 1.56 to 1.31 and 1.34, because cg-inv2 is now
+cg-inv1 on a write. GATE to Q went from 1.48 and 1.56 to 1.32 and 1.35, because cg-inv2 is now
 off from the moment GATE rises. With cg-inv2 on the late clock alone, it fought TG3 until the late
 clock rose, 0.5 to 0.9 ns after GATE at tt, and GATE to Q was 2.8 times the kit's at tt and 3.8 at
 ss (the same bench on that layout, 2026-12-20).
 
-The GATE capacitance rose from 25.4 to 32.9 fF at tt. GATE now also drives the inverter that
+The GATE capacitance rose from 25.4 to 32.2 fF at tt. GATE now also drives the inverter that
 starts the late clock and a device of cg-inv2, and its Metal2 spine runs from the late clock at
 the left end to CE_B and CE_C at the right end of a cell 48.96 um wide. The width is the first
-version's: the 74 devices are drawn at the row compiler's slot pitch with five tie bars, so the
+version's: the 76 devices are drawn at the row compiler's slot pitch with five tie bars, so the
 area is still 8.0 times the kit latch's. The target of three times the kit's pin load needs
 the branches' fronts, the resilient cell and the late clock side by side, so that the spines
 span a few microns, and fewer devices on GATE.

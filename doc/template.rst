@@ -86,6 +86,8 @@ pads of neighbouring gates staggered by 0.48 um where their pads would come clos
 long gate's pad is as wide as the gate. A split slot gives each of its two bars at least 0.43 um
 of length (M1.d). A gate with an NMOS or a PMOS device only has a bar over the whole band, which
 is how sfg_dlhq_1 reaches the PMOS clock devices on GATE from GATE's spine on the lowest track.
+A gate on a rail (the always-on long NMOS of each late clock, whose gate is VDD) takes a Metal1
+bar from its pad to that rail instead, so it can't be a split slot.
 
 =====================  ===========================================================
 Item                   Value
@@ -144,8 +146,12 @@ Metal3                 horizontal only, on the band's tracks k = 1 to 10, 0.20 u
 Via2                   0.19 um, on a track at a slot, stacked on a Via1 where the
                        net drops to a bar
 Routing                A* with negotiated congestion over slots, tracks and both
-                       layers, at most 120 rounds; Metal3 costs 0.7 of Metal2 per
+                       layers, at most 300 rounds; Metal3 costs 0.7 of Metal2 per
                        length and a layer change as much as a Metal1 jumper
+Kept apart             nets that a cell names (in sfg_dfrbq_1, qb and qs of each
+                       latch against every clock net, n3b against cb3) take no
+                       track beside such a net's on the same layer, nor its track
+                       on the other layer
 Pins                   Metal1 bars; one bar of each pin reaches the top track,
                        which is kept clear of other nets' Metal2 over it
 LEF                    Magic's ``lef write -toplayer -pinonly``, so the labelled
@@ -161,9 +167,15 @@ block's router can't use Metal3, so it passes on Metal5 or goes round.
 beside it, and searches the order of the stage groups for the fewest at the busiest cut, then the
 shortest wiring, among orders that keep the diffusions of n3b and qb of each latch at least seven
 slots apart. It does not count landings or the split slots' constraints, so the router is the
-test of fit (finding 44). The order in ``sfg/cells/dfrbq.py`` is the fourth seed's of a search of
-8000 moves (2026-12-21), with 17 nets at its busiest cut against the twenty places of the two
-layers; of the three best orders tried, it was the one that the router joined, in 76 rounds.
+test of fit (finding 44). Each slot over which a clock net runs with qb of either latch or with
+the slave's qs counts six times a slot of other wiring, since the router must keep those nets
+apart there. The order in ``sfg/cells/dfrbq.py`` is the second seed's of a search of 8000 moves,
+made before the late clocks took their capacitors, with 17 nets at its busiest cut against the
+twenty places of the two layers; on the rows as they are now the same search gives another order.
+The router joins it in 237 rounds with qb and qs of both latches kept apart from the clock nets
+and n3b from cb3. Of the nine orders tried on the present rows (this one and eight seeds of the
+present search, those with qb and qs kept apart only), it was the only one that the router joined
+in 300 rounds.
 
 Rows in a block
 ---------------
@@ -190,7 +202,7 @@ sfg_fill_2        none                            0.96 um wide
 sfg_dlhq_1        wn_out      0.30 to 1.50 um     1.00 um, output NMOS
 sfg_dlhq_1        wp_out      0.30 to 1.56 um     1.52 um, output PMOS
 sfg_dlhq_1        l_keeper    0.50 to 2.00 um     1.00 um, the keeper's long devices
-sfg_dlhq_1        l_delay     3.00 to 8.00 um     5.00 um, the late clock's slow NMOS
+sfg_dlhq_1        l_delay     3.00 to 8.00 um     3.00 um, the late clock's long NMOS
 ================  ==========  ==================  =============================
 
 The primitive PCells (sfg_prim_tg, sfg_prim_cginv, sfg_prim_c2, sfg_prim_c3 with wn 0.30 to

@@ -31,7 +31,7 @@ the latch again, so every strike starts from the same hold state. If any storage
 more than 10% of VDD from its rail just before its strike, the latch has not held its state and
 the strike counts as an upset whatever its charge, so such a latch reads 0 fC. For the second version of
 sfg_dlhq_1 the slot is 10.7 ns: GATE high for 1.0 ns (the least GATE pulse is 0.75 ns at ss),
-the strike 4.5 ns after the GATE fall (the late clock closes about 3.4 ns after it at ss), and
+the strike 4.5 ns after the GATE fall (the late clock closes about 3.3 ns after it at ss), and
 the judgement 5 ns after the strike. For the first version it was 13.7 ns (2.5 ns, 6 ns and 5 ns,
 for its 1.9 ns pulse and its slower late clock). The kit latch uses slots of 1 ns, 2 ns and 3 ns.
 
@@ -59,7 +59,9 @@ claims tolerance and not recovery for pairs. The pairs are the paper's key pairs
 ``dlhq_n3b_qb_qcrit_fc`` and gates nothing.
 
 After the pair <n1, n2> at 100 fC, one more run per stored value watches Q for 20 us, since the
-resilient cell then holds the new value while n3b and qb keep the old one.
+resilient cell then holds the new value while n3b and qb keep the old one. That run steps at most
+10 ns; where ngspice stops on Q's fast flip with a time step too small, it runs once more at 5 ns,
+and a second stop fails the bench.
 
 The bench prints these figures.
 
@@ -154,22 +156,22 @@ apart. Its closest pairs (<n1, n3b>, <n2, n3>, <n1, n3>) are pairs that the latc
 Second version of sfg_dlhq_1
 ----------------------------
 
-The figures below come from ``signoff sim signoff/sfg.toml upset`` and ``signoff sim
-signoff/sfg.toml spacing`` on 2026-12-20, on the second version of the layout (the working tree of
-the issue that built it, with the keeper as an inverting C-element of n3 and qb, the bridged
-capture and the late clock through g3d). The table gives the highest charge in fC that held, or
+The figures below come from ``signoff sim signoff/sfg.toml upset`` on 2026-12-21 and ``signoff sim
+signoff/sfg.toml spacing`` on 2026-12-20, on the second version of the layout (with the keeper as
+an inverting C-element of n3 and qb, the bridged capture and the late clock through g3d, whose
+long NMOS is always on since 2026-12-21). The table gives the highest charge in fC that held, or
 100 fC where 100 fC did not upset the latch.
 
 ==========================  =========  =========  ==========================================
 Figure                      tt         ss         Set by
 ==========================  =========  =========  ==========================================
-``dlhq_snu_qcrit_fc``       100 fC     100 fC     none up to 100 fC, on all 42 nets
+``dlhq_snu_qcrit_fc``       100 fC     100 fC     none up to 100 fC, on all 43 nets
 ``dlhq_qs_qcrit_fc``        100 fC     100 fC     none up to 100 fC
 ``dlhq_dnu_qcrit_fc``       100 fC     100 fC     none up to 100 fC, on all ten pairs
 ``dlhq_n3b_qb_qcrit_fc``    16 fC      13 fC      <n3b, qb>, both stored values
-``dlhq_n1_n2_safe_us``      19.18 us   5.82 us    storing 1; storing 0, Q was right for the
+``dlhq_n1_n2_safe_us``      19.69 us   6.37 us    storing 1; storing 0, Q was right for the
                                                   20 us watched at tt and turned after
-                                                  10.09 us at ss (the stretch row asks 1 us)
+                                                  10.14 us at ss (the stretch row asks 1 us)
 ``kit_dlhq_qcrit_fc``       6 fC       5 fC       qint storing 1
 ``dlhq_window_qcrit_fc``    33 fC      30 fC      n1 0.6 ns after the GATE fall, storing 0
 ==========================  =========  =========  ==========================================

@@ -66,12 +66,13 @@ def joined(*parts):
     return row
 
 
-def compile_row(canvas, slots, joined_nets=(), labels=(), own_tracks=None, layers=(2,)):
-    """Place, route and draw a row; labels lists the nets whose bars become pins, layers the band's metals."""
+def compile_row(canvas, slots, joined_nets=(), labels=(), own_tracks=None, layers=(2,), apart=()):
+    """Place, route and draw a row; labels lists the nets whose bars become pins, layers the band's metals, and apart
+    the (victim, aggressors) pairs whose wires the router keeps from running side by side."""
     runs = stack.place(slots)
     geometry = stack.Geometry(slots, runs)
     stack.pad_levels(slots, geometry)
-    routes = route.route(slots, geometry, joined_nets, own_tracks, layers)
+    routes = route.route(slots, geometry, joined_nets, own_tracks, layers, apart)
     return stack.draw(canvas, slots, routes, labels=labels)
 
 

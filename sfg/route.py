@@ -22,7 +22,7 @@ METAL = {2: "Metal2", 3: "Metal3"}
 VIA2_COST = 1500  # a layer change costs as much as a jumper
 UPPER = 0.7       # Metal3 costs less per length than Metal2, so that long runs leave Metal2 to short ones
 START = 400       # congestion charge on a net's starting places, per unit of their crowding
-ROUNDS = 120
+ROUNDS = 300
 MIDDLE = 0.1      # long runs lean towards the middle tracks, leaving the outer ones to the split slots' nets
 LEAN = 200        # cost per track of a split slot's NMOS net above the lowest track, or PMOS net below the highest
 M2_CLEAR = 2 * M2_END + RULES["M2.b"]          # least distance of two nets' vias on one track
@@ -86,8 +86,13 @@ def _merged(segments):
 class Grid:
     """The slots, their bars and free ranges, and who uses each place in this round."""
 
-    def __init__(self, slots, geometry, own_tracks=None, layers=(2,)):
+    def __init__(self, slots, geometry, own_tracks=None, layers=(2,), apart=()):
         self.slots, self.geometry, self.layers = slots, geometry, layers
+        self.apart = {}   # net -> the nets it must not run beside
+        for victim, aggressors in apart:
+            for other in aggressors:
+                self.apart.setdefault(victim, set()).add(other)
+                self.apart.setdefault(other, set()).add(victim)
         own_tracks = own_tracks or {}
         self.allowed = {net: set(tracks) for net, tracks in own_tracks.items()}
         self.common = set(TRACKS)
@@ -129,8 +134,17 @@ class Grid:
                 found.append((other, k, layer))
         return found
 
+    def beside(self, index, k, layer):
+        """Places whose wire would run next to this one: the tracks on either side on its layer, and its track on the
+        other layer."""
+        found = [(index, other, layer) for other in (k - 1, k + 1) if other in TRACKS]
+        return found + [(index, k, other) for other in self.layers if other != layer]
+
     def wire_cost(self, net, node, pressure):
         crowd = sum(1 for place in self.near_wires(*node) for other in self.wires.get(place, ()) if other != net)
+        if net in self.apart:
+            kept = self.apart[net]
+            crowd += sum(1 for place in self.beside(*node) for other in self.wires.get(place, ()) if other in kept)
         return (1 + self.history.get(("w",) + node, 0)) * (1 + pressure * crowd)
 
     def landing(self, net, index, k, layer):
@@ -157,7 +171,13 @@ class Grid:
         n_top, p_bottom = self.cut(index, [(net, k) for k in tracks])
         low = net == self.splits[index][0]
         lean = sum(LEAN * ((k - TRACKS[0]) if low else (TRACKS[-1] - k)) for k in tracks)
-        return (0 if p_bottom - n_top >= RULES["M1.b"] else 3000 * pressure) + lean
+        if p_bottom - n_top >= RULES["M1.b"]:
+            return lean
+        # on two layers the charge grows with the slot's history, as crowding's does, or a net would keep a cut too
+        # close rather than run beside a net it is kept apart from; the Metal2-only routes of sfg_dlhq_1 were signed off
+        # without it
+        rounds = self.history.get(("s", index), 0) if len(self.layers) > 1 else 0
+        return 3000 * pressure * (1 + rounds) + lean
 
     def jump_allowed(self, index, low, high):
         free = self.free[index]
@@ -170,13 +190,16 @@ class Grid:
         return (1 + sum(self.history.get(("j", index, k), 0) for k in range(low, high + 1))) * (1 + pressure * crowd)
 
 
-def route(slots, geometry, joined=(), own_tracks=None, layers=(2,)):
+def route(slots, geometry, joined=(), own_tracks=None, layers=(2,), apart=()):
     """Routes for every signal net with bars in two or more slots, except joined ones (pins that the level above joins).
 
     own_tracks gives a net the Metal2 tracks it alone may use (a pin's Metal2 spine at the band's edge); the other nets
-    keep to the Metal2 tracks that none of them names. layers is (2,) for Metal2 alone or (2, 3).
+    keep to the Metal2 tracks that none of them names. layers is (2,) for Metal2 alone or (2, 3). apart lists
+    (victim, aggressors) pairs: in no slot does the victim's wire run on a track beside an aggressor's on the same
+    layer, or on an aggressor's track on the other layer. A victim beside an aggressor is a clash, priced as crowding
+    is.
     """
-    grid = Grid(slots, geometry, own_tracks or {}, layers)
+    grid = Grid(slots, geometry, own_tracks or {}, layers, apart)
     wanted = sorted(net for net, where in grid.terminals.items() if len(where) > 1 and net not in joined and net not in ("VDD", "VSS"))
     for net in wanted:
         for index in grid.terminals[net]:
@@ -236,6 +259,9 @@ def _clashes(grid):
         for place in grid.near_wires(*node):
             if any(a != b for a in nets for b in grid.wires.get(place, ())):
                 found.add(("w",) + node)
+        for net in nets & grid.apart.keys():
+            if any(grid.apart[net] & grid.wires.get(place, set()) for place in grid.beside(*node)):
+                found.add(("w",) + node)
     for (index, k), nets in grid.jumps.items():
         for other in (k - 1, k, k + 1):
             if any(a != b for a in nets for b in grid.jumps.get((index, other), ())):
@@ -243,7 +269,7 @@ def _clashes(grid):
     for index in grid.splits:
         n_top, p_bottom = grid.cut(index)
         if p_bottom - n_top < RULES["M1.b"]:
-            found |= {("w", index, k, 2) for k in TRACKS if grid.vias.get((index, k))}
+            found |= {("w", index, k, 2) for k in TRACKS if grid.vias.get((index, k))} | {("s", index)}
     return found
 
 

@@ -67,8 +67,11 @@ def contact(n=None, p=None, pin=""):
 
 
 def gate(n=None, p=None, wn=0, wp=0, length=130, pin=""):
+    """A gate slot. A gate on a rail (an always-on device) takes a bar from its pad to that rail, so it can't be split."""
     if n and not wn or p and not wp:
         raise StackError(f"gate {n}/{p} needs a width for each device it has")
+    if {n, p} & set(RAILS) and len({n, p} - {None}) > 1:
+        raise StackError(f"gate {n}/{p} ties a split slot to a rail")
     return Slot("gate", n, p, length=length, wn=wn if n else 0, wp=wp if p else 0, pin=pin)
 
 
@@ -229,6 +232,10 @@ class Geometry:
                 pieces.append((slot.p, p_bottom, high))
             elif slot.nets():
                 pieces.append((slot.nets()[0], low, high))
+            elif (slot.n or slot.p) == "VDD":
+                pieces.append(("VDD", slot.pads["g"] - RULES["M1.c1"], TEMPLATE.height))
+            elif (slot.n or slot.p) == "VSS":
+                pieces.append(("VSS", 0, slot.pads["g"] + RULES["Cnt.a"] + RULES["M1.c1"]))
         for number, (net, y0, y1) in enumerate(pieces):
             if slot.pin == "top" and net == (slot.p or slot.n) and net not in RAILS:
                 pieces[number] = (net, y0, max(y1, TEMPLATE.m1_track(10) + PAD_HALF))

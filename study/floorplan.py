@@ -5,7 +5,9 @@ nets cross one cut between two slots than the band has places: ten tracks on Met
 second layer (the change proposed in doc/template.rst). The search is simulated annealing over the order of the stage
 groups, with fixed seeds and a fixed count of moves, for the fewest nets at the busiest cut and then the shortest
 wiring, among the orders that keep the diffusions of n3b and qb of each latch at least APART slots apart (the pair that
-the paper leaves unprotected, which the spacing rows want 2 um apart).
+the paper leaves unprotected, which the spacing rows want 2 um apart). In the wiring, each slot over which a clock net
+runs with a net that the router keeps apart from it (WEIGHED, from dfrbq.KEPT_APART) counts BESIDE more, since the router
+must keep the two off neighbouring tracks there.
 
     python -m study.floorplan [--seeds 4] [--moves 6000] [--layers 2]
 """
@@ -21,6 +23,11 @@ from sfg.stack import PIECE, TRACKS
 
 
 APART = 7                # slots of at least 0.41 um between the diffusions of n3b and qb
+BESIDE = 6               # weight of a slot shared by a victim net and an aggressor, against one slot of any net
+
+# m_qs runs from master TG3 to the slave's three front ends. Of eight seeds weighed with it too, none gave an order
+# that the router joined in 300 rounds, so the search leaves it out and the router alone keeps it apart.
+WEIGHED = tuple(pair for pair in dfrbq.KEPT_APART if pair[0] != dfrbq.MASTER.qs and pair[1] == dfrbq.CLOCKS)
 PAIRS = (("m_n3b", "m_qb"), ("s_n3b", "s_qb"))
 
 
@@ -62,12 +69,26 @@ def closest(slots, first, second):
     return min(abs(a - b) for a in where[first] for b in where[second])
 
 
-def cost(groups, order, pairs=PAIRS):
+def shared(found, apart):
+    """Slots over which a victim net and one of its aggressors both run, summed over the (victim, aggressors) pairs."""
+    total = 0
+    for victim, aggressors in apart:
+        if victim not in found:
+            continue
+        first, last = found[victim]
+        for other in aggressors:
+            if other in found:
+                total += max(0, min(last, found[other][1]) - max(first, found[other][0]))
+    return total
+
+
+def cost(groups, order, pairs=PAIRS, apart=WEIGHED):
     """(a score to minimise, the nets at the busiest cut) of an order; each pair closer than APART costs more than any
     crossing."""
     slots = joined(*(groups[name] for name in order))
     worst, _ = crossing(slots)
-    length = sum(last - first for first, last in spans(slots).values())
+    found = spans(slots)
+    length = sum(last - first for first, last in found.values()) + BESIDE * shared(found, apart)
     near = sum(1 for pair in pairs if (gap := closest(slots, *pair)) is not None and gap < APART)
     return near * 10000000 + worst * 100000 + length, worst
 

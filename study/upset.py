@@ -372,14 +372,33 @@ class Bench:
 
 # How long Q stays right after the pair <n1, n2>
 
-def safe_deck(latch, header, netlist, ports, senses, stored, vdd, charge_fc, window_us):
+def safe_deck(latch, header, netlist, ports, senses, stored, vdd, charge_fc, window_us, step=SAFE_STEP):
     """One slot whose watch runs for window_us after a strike on <n1, n2>; Q is written to safe.txt."""
     text, _ = deck(latch, header, netlist, ports, [Strike(("n1", "n2"), charge_fc)], senses, stored, vdd)
     _, _, hit, _ = timeline(latch, 0, stored, vdd)
     end = hit + window_us * 1e-6
-    text = re.sub(r"(?m)^tran .*$", f"tran {SAFE_STEP:.4g} {end:.12g} 0 {SAFE_STEP:.4g}", text)
+    text = re.sub(r"(?m)^tran .*$", f"tran {step:.4g} {end:.12g} 0 {step:.4g}", text)
     text = re.sub(r"(?m)^meas tran [ab]0_.*\n", "", text)
     return text.replace(f"echo {spice.DONE}", f"wrdata safe.txt v(q)\necho {spice.DONE}"), hit, end
+
+
+def safe_run(latch, header, bench, stored, vdd):
+    """(processor seconds, strike time, end) of the long watch after <n1, n2>.
+
+    Q's flip after microseconds of drift is a fast edge inside steps of SAFE_STEP, where ngspice can give up with a
+    time step too small; the watch is then run once more at half the step, and a second failure stands.
+    """
+    for step in (SAFE_STEP, SAFE_STEP / 2):
+        text, hit, end = safe_deck(latch, header, bench.netlist.resolve(), bench.ports, bench.senses, stored, vdd,
+                                   LADDER_FC[-1], SAFE_WINDOW_US, step)
+        try:
+            _, seconds = simulate(text, (), bench.folder, "safe")
+            return seconds, hit, end
+        except UpsetError as error:
+            if step != SAFE_STEP or "timestep too small" not in str(error).lower():
+                raise
+            print(f"note: {latch.name} holding {stored}: the watch after <n1, n2> stopped at a time step too small, and "
+                  f"runs again at {step / 2 * 1e9:g} ns")
 
 
 def safe_time(path, hit, end, stored, vdd):
@@ -429,9 +448,7 @@ def study(latch, header, netlist, vdd, folder, items_of, safe=False, when="hold"
             found.append(Found(latch.name, stored, item, charge, flipped, when))
         held = None
         if safe:
-            text, hit, end = safe_deck(latch, header, bench.netlist.resolve(), bench.ports, bench.senses, stored, vdd,
-                                       LADDER_FC[-1], SAFE_WINDOW_US)
-            _, seconds = simulate(text, (), bench.folder, "safe")
+            seconds, hit, end = safe_run(latch, header, bench, stored, vdd)
             bench.seconds += seconds
             held = safe_time(bench.folder / "safe.txt", hit, end, stored, vdd)
         return found, bench, held

@@ -70,3 +70,17 @@ def test_the_flip_flop_order_holds_every_group_once_and_keeps_n3b_and_qb_apart()
     slots = floorplan.dfrbq.slots()
     for pair in floorplan.PAIRS:
         assert floorplan.closest(slots, *pair) >= floorplan.APART
+
+
+def test_shared_counts_the_slots_of_a_victim_that_each_aggressor_also_runs_over():
+    found = floorplan.spans(row("v", "a", "b", "v", "a", "x", "b"))
+    assert floorplan.shared(found, (("v", ("a", "b", "missing")),)) == 2 + 1
+    assert floorplan.shared(found, (("x", ("a",)),)) == 0
+
+
+def test_a_victim_that_runs_beside_its_aggressor_costs_beside_for_each_slot():
+    # v runs over slots 0 to 2 and a over 1 to 3, so they share one
+    groups = {"left": row("v", "a"), "right": row("v", "a")}
+    together, _ = floorplan.cost(groups, ["left", "right"], pairs=(), apart=(("v", ("a",)),))
+    alone, _ = floorplan.cost(groups, ["left", "right"], pairs=(), apart=())
+    assert together - alone == floorplan.BESIDE

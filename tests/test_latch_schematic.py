@@ -14,6 +14,7 @@ COPIES = ({"n1", "n1b"}, {"n2", "n2b"}, {"n3", "n3b", "qb", "qs"})
 KEEPER = "xkeep"
 OUTPUT = ("xqn", "xqp")
 LATE = "xg3dn"
+LATE_CAP = "xg3dcap"
 
 
 def subcircuits(text):
@@ -80,7 +81,7 @@ def test_device_rules(devices, rule):
         nmos = model == "sg13_lv_nmos"
         if rule == "width" and path not in OUTPUT and not 0.30 <= width <= (0.50 if nmos else 0.76):
             broken.append(path)
-        if rule == "length" and not (length == 0.13 or (path.startswith(f"{KEEPER}.") and length <= 2.0) or path == LATE):
+        if rule == "length" and not (length == 0.13 or (path.startswith(f"{KEEPER}.") and length <= 2.0) or path in (LATE, LATE_CAP)):
             broken.append(path)
         if rule == "bulk" and bulk != ("VSS" if nmos else "VDD"):
             broken.append(path)
@@ -162,9 +163,14 @@ def test_the_late_clock_comes_from_the_gate_pin_through_a_slow_stage(devices):
     assert tg3 == {"GATE", "g3b"}
     assert chain(devices, "g3a") == {"g3a", "g3ab", "g3d", "g3b", "g3e"}
     slow = [device for device in devices if device[0] == LATE]
-    assert len(slow) == 1 and slow[0][2:5] == ("g3d", "g3e", "VSS") and microns(slow[0][6]["l"]) >= 3.0
-    # the long gate hangs on an inverter of its own, not on g3b, which clocks TG3
-    assert not [device for device in devices if device[3] == "g3b" and microns(device[6]["l"]) > 0.13]
+    assert len(slow) == 1 and slow[0][2:5] == ("g3dn", "VDD", "VSS") and microns(slow[0][6]["l"]) >= 3.0
+    switch = [device for device in devices if "g3d" in (device[2], device[4]) and device[1] == "sg13_lv_nmos"]
+    assert len(switch) == 1 and {switch[0][2], switch[0][4]} == {"g3d", "g3dn"} and switch[0][3] == "g3e"
+    assert microns(switch[0][6]["l"]) == pytest.approx(0.13)
+    capacitor = [device for device in devices if device[0] == LATE_CAP]
+    assert len(capacitor) == 1 and capacitor[0][1:6] == ("sg13_lv_nmos", "VSS", "g3d", "VSS", "VSS")
+    # the switch hangs on an inverter of its own, not on g3b, which clocks TG3
+    assert not [device for device in devices if device[3] == "g3b" and device[1] == "sg13_lv_nmos" and "g3d" in device[2:5]]
 
 
 def test_cg_inv2_is_off_while_gate_is_high(devices):

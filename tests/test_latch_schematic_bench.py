@@ -74,7 +74,7 @@ def test_ways_of_regenerating():
 def test_flattened_names_follow_signoff():
     text = capture.flat(bench.schematic())
     lines = [line.split() for line in text.splitlines() if "sg13_lv" in line]
-    assert len(lines) == 74
+    assert len(lines) == 76
     names = {net for words in lines for net in words[1:5]}
     assert {"xcea_pm", "xceb_nm2", "xkeep_nm1", "n3b", "qb"} <= names
     assert all(words[0][0].lower() == "x" for words in lines)

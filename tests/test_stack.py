@@ -37,6 +37,22 @@ def test_a_gate_without_a_width_is_refused():
         gate("a", "a", 500, 0)
 
 
+def test_a_gate_on_vdd_takes_a_bar_from_its_pad_to_the_rail():
+    slots = [contact("VSS", None), gate("VDD", None, 300, 0, length=3000), gate("a", None, 300, 0), contact("y", None)]
+    layout, cell, _, geometry = compiled(slots)
+    pieces = geometry.metal(1)
+    assert [net for net, _, _ in pieces] == ["VDD"]
+    assert pieces[0][1] < slots[1].pads["g"] and pieces[0][2] == stack.TEMPLATE.height
+    rail = db.Region(cell.begin_shapes_rec(layout.layer(8, 0)))
+    bar = db.Box(slots[1].x - stack.BAR // 2, pieces[0][1], slots[1].x + stack.BAR // 2, stack.TEMPLATE.height)
+    assert (db.Region(bar) - rail).is_empty()
+
+
+def test_a_split_slot_on_a_rail_is_refused():
+    with pytest.raises(StackError, match="ties a split slot to a rail"):
+        gate("VDD", "a", 300, 460)
+
+
 def test_tie_bars_keep_their_clearance_and_the_cell_is_whole_sites():
     slots = joined(inverter("a", "b", 500, 760), [tie()], inverter("b", "c", 500, 760))
     stack.place(slots)
@@ -120,3 +136,69 @@ def test_twelve_nets_across_one_cut_route_on_two_layers():
         assert not metal.is_empty()
         assert metal.width_check(200).is_empty()
         assert metal.space_check(210).is_empty()
+
+
+def routed(slots, **options):
+    runs = stack.place(slots)
+    geometry = stack.Geometry(slots, runs)
+    stack.pad_levels(slots, geometry)
+    return route.route(slots, geometry, **options)
+
+
+def side_by_side(routes, slots, victim, aggressor):
+    """The victim's places with the aggressor's wire on a track beside them, or on their track on the other layer."""
+    theirs = routes.nets[aggressor].wire_nodes(slots)
+    return sorted((index, k, layer) for index, k, layer in routes.nets[victim].wire_nodes(slots)
+                  if {(index, k - 1, layer), (index, k + 1, layer), (index, k, 5 - layer)} & theirs)
+
+
+def two_parallel_nets():
+    """a and b each join an inverter's output to the next inverter but one, so both run over the middle slots."""
+    return joined(inverter("p", "a", 300, 460), flipped(inverter("q", "b", 300, 460)), inverter("a", "c", 300, 460),
+                  flipped(inverter("b", "d", 300, 460)))
+
+
+@pytest.mark.parametrize("layers", [(2,), (2, 3)])
+def test_nets_kept_apart_take_no_neighbouring_tracks(layers):
+    slots = two_parallel_nets()
+    routes = routed(slots, layers=layers, apart=(("a", ("b",)),))
+    assert not side_by_side(routes, slots, "a", "b")
+
+
+@pytest.mark.parametrize("layers", [(2,), (2, 3)])
+def test_without_the_rule_the_same_nets_run_side_by_side(layers):
+    slots = two_parallel_nets()
+    routes = routed(slots, layers=layers)
+    assert side_by_side(routes, slots, "a", "b")
+
+
+@pytest.mark.parametrize("apart, clash", [((("a", ("b",)),), True), ((("b", ("a",)),), True), ((), False)])
+def test_an_aggressor_over_or_beside_a_victim_is_a_clash_and_costs_more(apart, clash):
+    slots = two_parallel_nets()
+    runs = stack.place(slots)
+    geometry = stack.Geometry(slots, runs)
+    stack.pad_levels(slots, geometry)
+    grid = route.Grid(slots, geometry, layers=(2, 3), apart=apart)
+    grid.wires[3, 5, 2] = {"a"}
+    grid.wires[3, 5, 3] = {"b"}
+    assert (("w", 3, 5, 2) in route._clashes(grid)) == clash
+    assert (grid.wire_cost("a", (3, 4, 3), 1.0) > grid.wire_cost("c", (3, 4, 3), 1.0)) == clash
+
+
+@pytest.mark.parametrize("layers, grows", [((2, 3), True), ((2,), False)])
+def test_a_split_slot_that_stays_too_close_costs_more_each_round_on_two_layers(layers, grows):
+    slots = joined(inverter("g", "gb", 300, 460), transmission_gate("a", "b", "g", "gb", 500, 760),
+                   inverter("b", "y", 500, 760))
+    runs = stack.place(slots)
+    geometry = stack.Geometry(slots, runs)
+    stack.pad_levels(slots, geometry)
+    grid = route.Grid(slots, geometry, layers=layers)
+    index = next(iter(grid.splits))
+    low, high = grid.splits[index][:2]
+    grid.vias[index, 5] = {high}
+    costs = []
+    for rounds in range(3):
+        grid.history["s", index] = rounds
+        costs.append(grid.split_cost(low, index, [5], 1.0))
+    assert costs[2] - costs[1] == costs[1] - costs[0]
+    assert (costs[1] > costs[0]) == grows

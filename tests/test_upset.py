@@ -1,4 +1,6 @@
 import math
+import pathlib
+import types
 
 import pytest
 
@@ -295,6 +297,49 @@ def test_a_garbled_safe_watch_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(UpsetError):
         upset.safe_time(path, 1e-9, 2.1e-5, 1, VDD)
+
+
+class Watches:
+    """Stands in for the safe watch's deck and ngspice: each run fails with the next of failures, or passes."""
+
+    def __init__(self, failures):
+        self.failures, self.steps = list(failures), []
+
+    def deck(self, *arguments):
+        self.steps.append(arguments[-1])
+        return f"tran {arguments[-1]}", 1e-9, 2.1e-5
+
+    def simulate(self, text, wanted, folder, stem):
+        if self.failures:
+            raise UpsetError(self.failures.pop(0))
+        return {}, 2.0
+
+
+def watched(monkeypatch, failures):
+    watches = Watches(failures)
+    monkeypatch.setattr(upset, "safe_deck", watches.deck)
+    monkeypatch.setattr(upset, "simulate", watches.simulate)
+    bench = types.SimpleNamespace(netlist=pathlib.Path("cell.spice"), ports=upset.PORTS, senses={}, folder=pathlib.Path("."))
+    return watches, lambda: upset.safe_run(upset.HARDENED, "header.spice", bench, 1, VDD)
+
+
+STALL = "ngspice reported: doAnalyses: TRAN:  Timestep too small; time = 6.3676e-06"
+
+
+def test_a_safe_watch_that_stalls_once_runs_again_at_half_the_step(monkeypatch):
+    watches, run = watched(monkeypatch, [STALL])
+    assert run() == (2.0, 1e-9, 2.1e-5)
+    assert watches.steps == [upset.SAFE_STEP, upset.SAFE_STEP / 2]
+
+
+def test_a_safe_watch_that_stalls_twice_or_fails_otherwise_fails(monkeypatch):
+    _, run = watched(monkeypatch, [STALL, STALL])
+    with pytest.raises(UpsetError, match="Timestep too small"):
+        run()
+    watches, run = watched(monkeypatch, ["ngspice exited with 1"])
+    with pytest.raises(UpsetError, match="exited"):
+        run()
+    assert watches.steps == [upset.SAFE_STEP]
 
 
 def test_a_missing_safe_watch_fails(tmp_path):

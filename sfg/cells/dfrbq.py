@@ -2,7 +2,9 @@
 master's and slave's net names, between tie bars around each storage cluster.
 
 Its nets need more horizontal wiring than the band's ten Metal2 tracks, so the row is routed on Metal2 and Metal3.
-The order of the groups is the best that python -m study.floorplan found, which keeps n3b and qb of each latch apart.
+The order of the groups is seed 2 of python -m study.floorplan --seeds 2 --moves 8000 on the rows before the late clocks
+took their capacitors, which keeps n3b and qb of each latch apart and the nets kept from the clocks short; the router
+joins it on the present rows, where the orders of the present search did not route.
 """
 
 from ..pcell import SfgCell
@@ -13,7 +15,7 @@ from .dlhq import MAIN, SMALL, Nets
 
 FILTER = (1000, 1520)   # the slave's input filters, twice the TGs' widths
 SE = (1000, 1520)       # se = !CLK, which drives the slave's slow stage, slave TG3's series PMOS and cg-inv2's hold NMOS
-QO = (1000, 380)        # qo = !s_qs, skewed so that CLK to Q rise and fall come together
+QO = (800, 380)         # qo = !s_qs, skewed so that CLK to Q rise and fall come together
 OUTPUT = (740, 1520)
 
 
@@ -74,13 +76,13 @@ def resilient(nets, hold_n, hold_p):
                   flipped(dlhq.ce_a(nets)))
 
 
-def stages(l_keeper=1000, l_delay=5000):
+def stages(l_keeper=1000, l_delay=3000):
     """{name: slots} of every stage group of the flip-flop, in no particular order."""
     m, s = MASTER, SLAVE
     found = {
         "m_n3b": n3b_cluster(m, l_keeper), "s_n3b": n3b_cluster(s, l_keeper),
-        "m_late": dlhq.late_clock("ck3", "c3", "me", "mg3d", m.late, m.late_b, l_delay, series="CLK"),
-        "s_late": dlhq.late_clock("CLK", "ck3", "se", "sg3d", s.late, s.late_b, l_delay, early_size=SE),
+        "m_late": dlhq.late_clock("ck3", "c3", "me", "mg3d", m.late, m.late_b, l_delay, series="CLK", beside=True),
+        "s_late": dlhq.late_clock("CLK", "ck3", "se", "sg3d", s.late, s.late_b, l_delay, early_size=SE, beside=True),
         "m_front3": joined(master_front3(m.qs),
                            flipped(dlhq.held_inverter(m.qb, m.qs, ("CLK", "cb3"), (m.late_b, m.late), "xmcginv2"))),
         "clock3": joined(inverter("CLK", "cb3", *MAIN), flipped(inverter("CLK", "ck3", *SMALL)), inverter("ck3", "c3", *SMALL),
@@ -105,17 +107,26 @@ def stages(l_keeper=1000, l_delay=5000):
     return found
 
 
-ORDER = ("clock2", "s_resilient", "s_n3b", "s_qb", "clock1", "force_b", "force_e", "reset3", "reset1", "reset2",
-         "force_c", "force_d", "s_front1", "s_front2", "m_front2", "m_front1", "force_a", "force_f", "output",
-         "s_front3", "s_late", "m_qb", "m_resilient", "m_n3b", "m_front3", "clock3", "m_late")
+ORDER = ("clock1", "clock2", "s_resilient", "s_late", "s_n3b", "s_qb", "s_front3", "force_a", "force_f", "output",
+         "force_e", "s_front2", "force_d", "reset3", "reset1", "reset2", "s_front1", "force_c", "m_front2", "m_front1",
+         "m_qb", "force_b", "m_front3", "m_n3b", "clock3", "m_late", "m_resilient")
 STORAGE = ("m_resilient", "m_n3b", "m_qb", "s_resilient", "s_n3b", "s_qb")
+
+CLOCKS = ("CLK", "cb1", "cb2", "cb3", "ck3", "c3", "c3m", "se", "me", "mg3d", "mg3ab", "mg3a", "sg3d", "sg3ab", "sg3a")
+
+# qb of each latch floats while a capture turns the latch's copies over, and qs from the edge that closes the latch
+# until its late clock turns cg-inv2 on. A clock edge coupled into either then pushes it past the rails, so the router
+# keeps both off the tracks beside every clock net and off the clock nets' tracks on the other layer. n3b, held by the
+# weak keeper alone, is kept from cb3, which ran beside it for 9.9 fF and lifted it to 1.53 V when CLK fell.
+KEPT_APART = tuple((net, CLOCKS) for net in (MASTER.qb, SLAVE.qb, MASTER.qs, SLAVE.qs)) \
+    + tuple((net, ("cb3",)) for net in (MASTER.n3b, SLAVE.n3b))
 
 
 # the slot of each pin that the block's router reaches from above, on the access track kept over it
 ACCESS = (("clock1", "gate", "CLK"), ("m_front1", "gate", "D"), ("reset1", "gate", "RESET_B"), ("output", "contact", "Q"))
 
 
-def slots(l_keeper=1000, l_delay=5000):
+def slots(l_keeper=1000, l_delay=3000):
     """The flip-flop's row: the groups in ORDER, a tie bar at each end and on each side of every storage cluster (one
     between two neighbouring clusters), and one bar of each pin reached from above."""
     groups = stages(l_keeper, l_delay)
@@ -146,4 +157,4 @@ class Dfrbq(SfgCell):
 
     @classmethod
     def draw(cls, canvas):
-        compile_row(canvas, slots(), labels=("CLK", "D", "RESET_B", "Q"), layers=(2, 3))
+        compile_row(canvas, slots(), labels=("CLK", "D", "RESET_B", "Q"), layers=(2, 3), apart=KEPT_APART)

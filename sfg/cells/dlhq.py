@@ -18,6 +18,8 @@ SMALL = (300, 460)       # clock inverters, n1b and n2b, cg-inv1, C3, the invert
 INPUT_3 = (390, 760)     # branch 3's input inverter
 KEEPER = (300, 460)
 LATE_P = 760             # PMOS of the late clock's slow stage, which rises fast
+LATE_CAP = (300, 1500)   # the MOS capacitor on the slow node, width and length, which sets the late close with the long NMOS
+LATE_CAP_BESIDE = (500, 900)   # the same beside the inverter of the slow node, where it takes that inverter's width
 
 
 @dataclasses.dataclass(frozen=True)
@@ -94,19 +96,31 @@ def keeper(nets, length):
             gate(nets.late_b, nets.late, *KEEPER, length=length), contact(nets.n3b, nets.n3b)]
 
 
-def late_clock(clock, clock_b, early, slow, late, late_b, length, early_size=SMALL, series=None):
-    """slow rises at once through a PMOS on clock_b and falls late through a long NMOS on early = !clock, an inverter
-    of its own, so that the long gate loads neither clock_b nor what clock_b drives; late_b = !slow and late = !late_b
-    give the late clock sharp edges. The flip-flop sizes early apart (early_size) and puts a PMOS on series between
-    the PMOS on clock_b and VDD."""
+def late_clock(clock, clock_b, early, slow, late, late_b, length, early_size=SMALL, series=None, beside=False):
+    """slow rises at once through a PMOS on clock_b and falls late through a short NMOS on early = !clock in series
+    with a long NMOS whose gate is tied to VDD, against an NMOS capacitor on slow; late_b = !slow and late = !late_b
+    give the late clock sharp edges. The flip-flop sizes early apart and puts a PMOS on series between the PMOS on
+    clock_b and VDD.
+
+    The long device is always on, so that no channel charge of its own moves at a clock edge: a long gate that
+    switched would push that charge into slow while neither device holds it, past the rails. The capacitor keeps the
+    delay to the cell's own devices rather than to slow's wiring. It stands ahead of the long NMOS in the latch, whose
+    row was measured so, and beside the inverter of slow (beside) in the flip-flop, whose row the router joins only so.
+    """
     rise = [gate(None, clock_b, 0, LATE_P)]
     if series is not None:
         rise += [contact(None, THROUGH), gate(None, series, 0, LATE_P)]
     # a wider inverter of early ends its diffusion at its own VSS contact, since a run has one width
     own = [contact("VSS", None)] if early_size != SMALL else []
-    return joined(flipped(inverter(clock, early, *early_size)),
-                  [*own, gate(early, None, SMALL[0], 0, length=length), contact(slow, slow), *rise,
-                   contact("VSS", "VDD"), gate(slow, slow, *MAIN), contact(late_b, late_b)],
+    fall = [gate("VDD", None, SMALL[0], 0, length=length), gate(early, None, SMALL[0], 0), contact(slow, slow), *rise,
+            contact("VSS", "VDD")]
+    if beside:
+        width, cap_length = LATE_CAP_BESIDE
+        stage = [*own, *fall, gate(slow, None, width, 0, length=cap_length), contact("VSS", "VDD")]
+    else:
+        width, cap_length = LATE_CAP
+        stage = [*own, gate(slow, None, width, 0, length=cap_length), contact("VSS", None), *fall]
+    return joined(flipped(inverter(clock, early, *early_size)), stage + [gate(slow, slow, *MAIN), contact(late_b, late_b)],
                   inverter(late_b, late, *MAIN))
 
 
@@ -142,7 +156,7 @@ class Dlhq(SfgCell):
         Param("wn_out", "NMOS width of the output stage", 1.00, 0.30, 1.50),
         Param("wp_out", "PMOS width of the output stage", 1.52, 0.30, 1.56),
         Param("l_keeper", "channel length of the n3b keeper's two long devices", 1.00, 0.50, 2.00),
-        Param("l_delay", "channel length of the late clock's slow NMOS", 5.00, 3.00, 8.00),
+        Param("l_delay", "channel length of the late clock's long NMOS", 3.00, 3.00, 8.00),
     )
     PINS = {"D": "input", "GATE": "input", "Q": "output"}
     LEF_CLASS = "CORE"

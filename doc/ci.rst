@@ -180,8 +180,8 @@ running), about 1.3 core-minutes, most of it the flip-flop's 132 ns run. ``make 
 signoff's spec group and again in each fault's clean run of that group.
 
 With its late clocks' capacitors and the rule that keeps qb, qs and n3b from the clock nets,
-the flip-flop's row takes 237 rounds of the router instead of 76, and building its GDS about
-three minutes of one core instead of two (177 s under ``/usr/bin/time``, 2026-12-21); ``make`` builds it once and each of the two faults'
+the flip-flop's row takes 140 rounds of the router instead of 76, and building its GDS still about
+two minutes of one core (113 s under ``/usr/bin/time``, 2026-12-21); ``make`` builds it once and each of the two faults'
 copies again. The upset bench's watch after <n1, n2> runs a second time at half the step where
 ngspice stops on Q's flip, which it did once, at ss with the latch storing 1, in the run of
 2026-12-21; that is one more 20 us run of one latch.

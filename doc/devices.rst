@@ -50,8 +50,8 @@ From ``signoff sim signoff/sfg.toml soa`` on 2026-12-21:
      - the keeper's long PMOS, from n3b to its inner node
    * - sfg_dfrbq_1
      - 1.54 V
-     - 1.37 V
-     - the master keeper's long PMOS, from m_n3b to its inner node
+     - 1.38 V
+     - the slave keeper's long PMOS, from s_n3b to its inner node
 
 Each late clock's slow node (g3d, mg3d, sg3d) falls through a short NMOS on the early clock in
 series with a long NMOS whose gate is on VDD, against an NMOS capacitor, so no long gate switches

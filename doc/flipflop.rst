@@ -230,8 +230,8 @@ the order used), so the row is routed on Metal2 and Metal3 ("Metal3 in the band"
 ``doc/template.rst``). The order of the groups is one that ``python -m study.floorplan`` found and
 the router joined. The cell is 126.72 um wide (264 sites), 638.67 um2, which is 12.1 times
 sg13g2_dfrbp_1's 52.62 um2 against the goal of 6.0; the tie bars, the split TGs and the 0.41 um
-slot pitch cost most of it, as in the latch. Building it takes about three minutes of one core,
-nearly all of it in the router, which joins the row in 237 of its 300 rounds. Each late clock's
+slot pitch cost most of it, as in the latch. Building it takes about two minutes of one core,
+nearly all of it in the router, which joins the row in 140 of its 300 rounds. Each late clock's
 capacitor stands beside the inverter of its slow node (mg3d, sg3d), 0.50 um wide and 0.90 um long;
 with the latch's arrangement, ahead of the long NMOS, none of eight orders routed. The PCell has
 no parameters yet.
@@ -241,9 +241,9 @@ closes the latch until its late clock turns cg-inv2 on, and n3b is held only by 
 A clock edge coupled into any of them pushes it past the rails, so the router keeps qb and qs of
 both latches off the tracks beside every clock net and off the clock nets' tracks on the other
 layer, and n3b likewise from cb3, its largest neighbour. In the extracted cell each qb and qs net
-has less than 2.4 fF to all the clock nets together, and the device-voltage bench (``python -m
-study.soa``) gives 1.537 V at tt and 1.374 V at ss (2026-12-21), across the master keeper's long
-PMOS, between m_n3b and the keeper's inner node.
+has less than 2.2 fF to all the clock nets together, and the device-voltage bench (``python -m
+study.soa``) gives 1.538 V at tt and 1.376 V at ss (2026-12-21), across the slave keeper's long
+PMOS, between s_n3b and the keeper's inner node.
 
 On 2026-12-21 the cell passed signoff's drc, lvs, lef and abutment checks (``signoff run
 --only drc,lvs,lef,abutment`` on a configuration that listed it with sfg_tap_1 and sfg_inv_1,

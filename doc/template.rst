@@ -153,7 +153,8 @@ Kept apart             nets that a cell names (in sfg_dfrbq_1, qb and qs of each
                        track beside such a net's on the same layer, nor its track
                        on the other layer
 Pins                   Metal1 bars; one bar of each pin reaches the top track,
-                       which is kept clear of other nets' Metal2 over it
+                       which is kept clear of other nets' Metal2 over it (of
+                       every net's in a two-layer row, whose Metal2 is all OBS)
 LEF                    Magic's ``lef write -toplayer -pinonly``, so the labelled
                        Metal1 bars are the pins and Metal2 and Metal3 are OBS
 =====================  ===========================================================
@@ -172,10 +173,10 @@ the slave's qs counts six times a slot of other wiring, since the router must ke
 apart there. The order in ``sfg/cells/dfrbq.py`` is the second seed's of a search of 8000 moves,
 made before the late clocks took their capacitors, with 17 nets at its busiest cut against the
 twenty places of the two layers; on the rows as they are now the same search gives another order.
-The router joins it in 237 rounds with qb and qs of both latches kept apart from the clock nets
-and n3b from cb3. Of the nine orders tried on the present rows (this one and eight seeds of the
-present search, those with qb and qs kept apart only), it was the only one that the router joined
-in 300 rounds.
+The router joins it in 140 rounds with qb and qs of both latches kept apart from the clock nets
+and n3b from cb3. Of the nine orders tried on the present rows before the access places were
+kept from every net (this one and eight seeds of the present search, those with qb and qs kept
+apart only), it was the only one that the router joined in 300 rounds.
 
 Rows in a block
 ---------------

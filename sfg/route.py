@@ -120,7 +120,9 @@ class Grid:
                 self.splits[index] = nets + geometry.least_cut(index)
         for index, slot in enumerate(slots):
             if slot.pin == "top":
-                net = next(iter(slot.nets()))
+                # a two-layer row's LEF makes all its Metal2 OBS, the pin net's own too, so there the access place is
+                # kept clear of every net
+                net = next(iter(slot.nets())) if len(layers) == 1 else ""
                 for k in PIN_ACCESS:
                     for place in self.near_wires(index, k):
                         self.kept[place[:2]] = net
@@ -140,8 +142,13 @@ class Grid:
         found = [(index, other, layer) for other in (k - 1, k + 1) if other in TRACKS]
         return found + [(index, k, other) for other in self.layers if other != layer]
 
+    def intrudes(self, net, node):
+        """Whether a wire of net at node takes Metal2 that a pin's access keeps for another."""
+        return node[2] == 2 and self.kept.get(node[:2], net) != net
+
     def wire_cost(self, net, node, pressure):
         crowd = sum(1 for place in self.near_wires(*node) for other in self.wires.get(place, ()) if other != net)
+        crowd += 10 if self.intrudes(net, node) else 0
         if net in self.apart:
             kept = self.apart[net]
             crowd += sum(1 for place in self.beside(*node) for other in self.wires.get(place, ()) if other in kept)
@@ -259,6 +266,8 @@ def _clashes(grid):
         for place in grid.near_wires(*node):
             if any(a != b for a in nets for b in grid.wires.get(place, ())):
                 found.add(("w",) + node)
+        if any(grid.intrudes(net, node) for net in nets):
+            found.add(("w",) + node)
         for net in nets & grid.apart.keys():
             if any(grid.apart[net] & grid.wires.get(place, set()) for place in grid.beside(*node)):
                 found.add(("w",) + node)
@@ -371,7 +380,7 @@ def _search(grid, name, sources, target, pressure):
                 extra = grid.split_cost(name, other, [k], pressure) if (other, k, layer) in goals else 0
                 centre = (1 + MIDDLE * abs(k - (TRACKS[0] + TRACKS[-1]) / 2)) * (UPPER if layer == 3 else 1)
                 moves.append(((other, k, layer), step * centre * grid.wire_cost(name, (other, k, layer), pressure) + extra))
-        if len(grid.layers) > 1 and name not in grid.allowed:
+        if len(grid.layers) > 1 and name not in grid.allowed and not grid.intrudes(name, (index, k, 5 - layer)):
             up = 5 - layer
             moves.append(((index, k, up), VIA2_COST * grid.wire_cost(name, (index, k, up), pressure)))
         own = grid.own.get((index, name), set())

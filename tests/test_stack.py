@@ -202,3 +202,39 @@ def test_a_split_slot_that_stays_too_close_costs_more_each_round_on_two_layers(l
         costs.append(grid.split_cost(low, index, [5], 1.0))
     assert costs[2] - costs[1] == costs[1] - costs[0]
     assert (costs[1] > costs[0]) == grows
+
+
+def pin_row():
+    """a is a pin reached from above at its middle bar, and joins bars on both sides of it."""
+    slots = joined(inverter("p", "a", 300, 460), flipped(inverter("a", "c", 300, 460)), inverter("a", "d", 300, 460))
+    for slot in slots:
+        if slot.kind == "gate" and slot.n == "a":
+            slot.pin = "top"
+            break
+    return slots
+
+
+@pytest.mark.parametrize("layers, owner", [((2,), "a"), ((2, 3), "")])
+def test_a_pin_access_place_is_kept_from_every_net_on_two_layers(layers, owner):
+    slots = pin_row()
+    runs = stack.place(slots)
+    geometry = stack.Geometry(slots, runs)
+    stack.pad_levels(slots, geometry)
+    grid = route.Grid(slots, geometry, layers=layers)
+    index = next(index for index, slot in enumerate(slots) if slot.pin == "top")
+    assert grid.kept[index, stack.PIN_ACCESS[0]] == owner
+    assert grid.intrudes("a", (index, stack.PIN_ACCESS[0], 2)) == (owner != "a")
+    assert not grid.intrudes("b", (index, stack.PIN_ACCESS[0], 3))
+    if owner != "a":
+        grid.wires[index, stack.PIN_ACCESS[0], 2] = {"a"}
+        assert ("w", index, stack.PIN_ACCESS[0], 2) in route._clashes(grid)
+
+
+def test_no_metal2_lands_on_a_pin_access_place_of_a_two_layer_row():
+    slots = pin_row()
+    routes = routed(slots, layers=(2, 3))
+    index = next(index for index, slot in enumerate(slots) if slot.pin == "top")
+    grid_places = {(other, k) for other, k, layer in route.Grid(slots, stack.Geometry(slots, stack.place(slots)),
+                                                               layers=(2, 3)).near_wires(index, stack.PIN_ACCESS[0])}
+    for net in routes.nets.values():
+        assert not {node[:2] for node in net.wire_nodes(slots) if node[2] == 2} & grid_places

@@ -10,7 +10,7 @@ cells `sfg_fill_1` and `sfg_fill_2`, and the hardened latch `sfg_dlhq_1`, with t
 stages it is built from (transmission gate, clocked inverter, 2- and 3-input C-elements and the
 keeper) as PCells of their own. The hardened flip-flop with reset `sfg_dfrbq_1` (described in
 `doc/flipflop.rst`) is a PCell too; it is routed on Metal3 as well as Metal2 inside the cell and
-takes about three minutes to build. Every other cell,
+takes about two minutes to build. Every other cell,
 study, corner and fault of the plan is listed in `signoff/pending` until it is built. A small block of our cells is placed and routed
 on our own OpenROAD-flow-scripts platform (`flow/platform`, `flow/block`) to show that the cells
 abut in real rows and route.

@@ -117,7 +117,7 @@ CLOCKS = ("CLK", "cb1", "cb2", "cb3", "ck3", "c3", "c3m", "se", "me", "mg3d", "m
 # qb of each latch floats while a capture turns the latch's copies over, and qs from the edge that closes the latch
 # until its late clock turns cg-inv2 on. A clock edge coupled into either then pushes it past the rails, so the router
 # keeps both off the tracks beside every clock net and off the clock nets' tracks on the other layer. n3b, held by the
-# weak keeper alone, is kept from cb3, which ran beside it for 9.9 fF and lifted it to 1.53 V when CLK fell.
+# weak keeper alone, is kept from cb3, which runs along the row past both n3b clusters.
 KEPT_APART = tuple((net, CLOCKS) for net in (MASTER.qb, SLAVE.qb, MASTER.qs, SLAVE.qs)) \
     + tuple((net, ("cb3",)) for net in (MASTER.n3b, SLAVE.n3b))
 

@@ -17,7 +17,7 @@ import sys
 from char import spice
 from char.errors import CharError
 
-from . import local
+from . import local, upset
 
 LIMIT_V = 1.6
 RAMP_NS = 0.1 / 0.6          # 0 to 100% of a ramp that takes 100 ps from 20 to 80%
@@ -42,10 +42,10 @@ class Device:
 
 def devices(text, cell):
     """Every MOS device of the .subckt cell in a netlist; any other instance is an error, so none is left unjudged."""
-    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b", text)
-    if not match:
-        raise SoaError(f"the netlist holds no .subckt {cell} that ends")
-    lines = re.sub(r"\n\+", " ", match[0]).split("\n")[1:-1]
+    try:
+        _, lines = upset.subcircuit(text, cell)
+    except upset.UpsetError as error:
+        raise SoaError(str(error)) from None
     found = []
     for line in lines:
         words = line.split()

@@ -1,7 +1,8 @@
 """The largest voltage across any two terminals of any device of a cell, over writes of both levels.
 
-The kit rates every terminal pair of sg13_lv_nmos and sg13_lv_pmos at 1.6 V. Each input of the cell is driven through
-the kit's sg13g2_buf_1 from a ramp of 100 ps (20 to 80%), Q carries 10 fF, and ngspice takes the largest |V(a) - V(b)|
+The kit rates every terminal pair of sg13_lv_nmos and sg13_lv_pmos at 1.6 V. Each run drives the cell's inputs in one
+of two ways: through the kit's sg13g2_buf_1 from ramps of 100 ps (20 to 80%), or by ideal ramps on the pins as fast as
+the Liberty's smallest input transition (10 ps, 20 to 80%). Q carries 10 fF, and ngspice takes the largest |V(a) - V(b)|
 over the run for every pair of the four terminals of every device in the cell. Run by signoff as a bench command, once
 per corner (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR); --netlist runs another netlist, such as a schematic.
 """
@@ -14,15 +15,13 @@ import pathlib
 import re
 import sys
 
-from char import spice
+from char import measure, spice
 from char.errors import CharError
 
 from . import local, upset
 
 LIMIT_V = 1.6
-RAMP_NS = 0.1 / 0.6          # 0 to 100% of a ramp that takes 100 ps from 20 to 80%
 LOAD = "10f"
-STEP = "10p"
 TERMINALS = ("drain", "gate", "source", "bulk")
 PAIRS = tuple(itertools.combinations(range(4), 2))
 MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)", re.I)
@@ -73,10 +72,12 @@ class Plan:
     end_ns: float
 
 
-# Writes of both levels with GATE pulses, D moving while the latch is open and while it is closed
+# GATE pulses with a 16 ns period. Each level is held, then D moves to the other while the latch is open, so that it
+# closes on a level just written (24 and 40 ns); D also moves while the latch is closed, pulses while it is open, and
+# is written at the opening edge (68 ns).
 LATCH = Plan("sfg_dlhq_1", "dlhq_device_v", {"D": 0, "GATE": 0},
-             {"GATE": [(1, 1), (5, 0), (13, 1), (25, 0), (33, 1), (37, 0), (53, 1), (57, 0)],
-              "D": [(9, 1), (17, 0), (21, 1), (29, 0), (41, 1), (45, 0), (49, 1)]}, 65)
+             {"GATE": [(t, level) for cycle in range(5) for t, level in ((4 + 16 * cycle, 1), (12 + 16 * cycle, 0))],
+              "D": [(24, 1), (40, 0), (48, 1), (50, 0), (56, 1), (58, 0), (64, 1)]}, 84)
 
 # A 16 ns CLK period: captures of both levels, D moving in both clock phases, RESET_B low in each phase and across a
 # rising edge
@@ -88,14 +89,36 @@ FLOP = Plan("sfg_dfrbq_1", "dfrbq_device_v", {"CLK": 0, "D": 0, "RESET_B": 0},
 PLANS = {plan.cell: plan for plan in (LATCH, FLOP)}
 
 
-def pwl(start, edges):
-    """A PWL of a 0/1 input in units of {vdd}, with ramps of RAMP_NS; edges must be in order and apart."""
+@dataclasses.dataclass(frozen=True)
+class Drive:
+    """How the inputs are driven: ramps of slew_ns from 20 to 80%, through the kit's buffer or straight on the pins, and
+    the largest ngspice step. Its suffix follows the plan's figure."""
+
+    suffix: str
+    slew_ns: float
+    buffered: bool
+    step: str
+
+    @property
+    def ramp_ns(self):
+        """0 to 100% of the ramp."""
+        return self.slew_ns / (measure.UPPER - measure.LOWER)
+
+
+BUFFERED = Drive("", 0.1, True, "10p")
+FAST = Drive("_fast", measure.SLEWS[0] * 1e9, False, "2p")
+DRIVES = (BUFFERED, FAST)
+
+
+def pwl(start, edges, ramp_ns):
+    """A PWL of a 0/1 input in units of {vdd}, with ramps of ramp_ns centred on the edges' times; edges must be in order
+    and apart."""
     points, level, last = [(0.0, start)], start, 0.0
     for time, new in edges:
-        if new == level or time - RAMP_NS / 2 <= last:
+        if new == level or time - ramp_ns / 2 <= last:
             raise SoaError(f"the edge to {new} at {time} ns does not follow the one before")
-        points += [(time - RAMP_NS / 2, level), (time + RAMP_NS / 2, new)]
-        level, last = new, time + RAMP_NS / 2
+        points += [(time - ramp_ns / 2, level), (time + ramp_ns / 2, new)]
+        level, last = new, time + ramp_ns / 2
     return "pwl(" + " ".join(f"{time:.6g}n {{vdd*{level}}}" for time, level in points) + ")"
 
 
@@ -131,21 +154,28 @@ def measures(found, ports):
     return names, lines
 
 
-def deck(plan, header, netlist, driver_file, cell_ports, found):
+def deck(plan, drive, header, netlist, driver_file, cell_ports, found):
     inputs = [port for port in cell_ports if port.upper() in {name.upper() for name in plan.edges}]
     missing = sorted({name.upper() for name in plan.edges} - {port.upper() for port in cell_ports})
     if missing or not any(port.upper() == "Q" for port in cell_ports):
         raise SoaError(f"{plan.cell} has the ports {' '.join(cell_ports)}, without {' '.join(missing or ['Q'])}")
     ports = {port.upper(): {"VDD": "vdd", "VSS": "0"}.get(port.upper(), port.lower()) for port in cell_ports}
     names, control = measures(found, ports)
-    lines = [f"* {plan.cell}: largest voltage across each device's terminals", f".include {header}", f".include {netlist}",
-             f".include {driver_file}", "vsupply vdd 0 {vdd}", f"x0 {' '.join(ports[port.upper()] for port in cell_ports)} {plan.cell}",
+    lines = [f"* {plan.cell}: largest voltage across each device's terminals, inputs "
+             + (f"through {DRIVER} from {drive.slew_ns * 1e3:g} ps ramps" if drive.buffered else f"ideal {drive.slew_ns * 1e3:g} ps ramps"),
+             f".include {header}", f".include {netlist}", *([f".include {driver_file}"] if drive.buffered else []),
+             "vsupply vdd 0 {vdd}", f"x0 {' '.join(ports[port.upper()] for port in cell_ports)} {plan.cell}",
              f"cload {ports['Q']} 0 {LOAD}"]
     for port in inputs:
         key = next(name for name in plan.edges if name.upper() == port.upper())
-        lines += [f"v{port.lower()} {port.lower()}_in 0 {pwl(plan.start[key], plan.edges[key])}",
-                  f"xdrive_{port.lower()} {port.lower()} {port.lower()}_in vdd 0 {DRIVER}"]
-    lines += [".option klu method=gear", f".tran {STEP} {plan.end_ns}n 0 {STEP}", ".control", "run", *control,
+        source = pwl(plan.start[key], plan.edges[key], drive.ramp_ns)
+        if drive.buffered:
+            lines += [f"v{port.lower()} {port.lower()}_in 0 {source}",
+                      f"xdrive_{port.lower()} {port.lower()} {port.lower()}_in vdd 0 {DRIVER}"]
+        else:
+            lines.append(f"v{port.lower()} {port.lower()} 0 {source}")
+    # ngspice's own sparse solver: with ideal sources on its pins KLU finds the flip-flop's operating point singular
+    lines += [".option method=gear", f".tran {drive.step} {plan.end_ns}n 0 {drive.step}", ".control", "run", *control,
               f"echo {spice.DONE}", "quit", ".endc", ".end", ""]
     return "\n".join(lines), names
 
@@ -158,34 +188,37 @@ def worst(values):
     return name, values[name]
 
 
-def judge(plan, folder, header, netlist):
+def judge(plan, drive, folder, header, netlist):
     text = pathlib.Path(netlist).read_text(errors="replace")
     found = devices(text, plan.cell)
-    kit_netlist = spice.kit_folder() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    run_folder = pathlib.Path(folder) / plan.cell
+    run_folder = pathlib.Path(folder) / f"{plan.cell}{drive.suffix}"
     run_folder.mkdir(parents=True, exist_ok=True)
     driver_file = run_folder / f"{DRIVER}.spice"
-    driver_file.write_text(driver(kit_netlist.read_text(errors="replace")))
-    text, names = deck(plan, header, netlist, driver_file, spice.subcircuit_ports(text, plan.cell), found)
+    if drive.buffered:
+        kit_netlist = spice.kit_folder() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+        driver_file.write_text(driver(kit_netlist.read_text(errors="replace")))
+    text, names = deck(plan, drive, header, netlist, driver_file, spice.subcircuit_ports(text, plan.cell), found)
     log, seconds = spice.run(text, run_folder, "soa")
     values = spice.read(log, list(names), run_folder / "soa.out")
     name, volts = worst(values)
     device, (first, second) = names[name]
-    print(f"note: {plan.cell}: the largest is {device.name} ({device.model}, drain {device.nets[0]}, gate {device.nets[1]}, "
+    print(f"note: {plan.cell}{drive.suffix}: the largest is {device.name} ({device.model}, drain {device.nets[0]}, gate {device.nets[1]}, "
           f"source {device.nets[2]}), {TERMINALS[first]} to {TERMINALS[second]}, over {len(found)} devices in "
           f"{seconds:.1f} processor seconds")
     over = sorted((value, key) for key, value in values.items() if value > LIMIT_V)
     for value, key in over[::-1][:5]:
         device, (first, second) = names[key]
-        print(f"note: {plan.cell}: {device.name} {device.model} {TERMINALS[first]} {device.nets[first]} to "
+        print(f"note: {plan.cell}{drive.suffix}: {device.name} {device.model} {TERMINALS[first]} {device.nets[first]} to "
               f"{TERMINALS[second]} {device.nets[second]}: {value:.3f} V")
-    print(f"{plan.figure} = {volts:.6g}")
+    print(f"{plan.figure}{drive.suffix} = {volts:.6g}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m study.soa",
                                      description="The largest voltage across any two terminals of any device of a cell.")
     parser.add_argument("--cell", action="append", choices=sorted(PLANS), help="a cell to run (repeat it; default all)")
+    parser.add_argument("--drive", action="append", choices=[drive.suffix.strip("_") or "buffered" for drive in DRIVES],
+                        help="a drive to run (repeat it; default both)")
     local.add_options(parser, "soa")
     args = parser.parse_args(argv)
     if run := local.prepare(parser, args, "soa"):
@@ -197,11 +230,13 @@ def main(argv=None):
         except KeyError as error:
             sys.exit(f"soa: the bench needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST ({error})")
     failures = []
+    drives = [drive for drive in DRIVES if not args.drive or (drive.suffix.strip("_") or "buffered") in args.drive]
     for cell in args.cell or sorted(PLANS):
-        try:
-            judge(PLANS[cell], folder, header, netlist)
-        except (OSError, SoaError, CharError) as error:
-            failures.append(f"soa: {cell}: {error}")
+        for drive in drives:
+            try:
+                judge(PLANS[cell], drive, folder, header, netlist)
+            except (OSError, SoaError, CharError) as error:
+                failures.append(f"soa: {cell}{drive.suffix}: {error}")
     if failures:
         sys.exit("\n".join(failures))
 

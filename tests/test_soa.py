@@ -57,11 +57,25 @@ def test_pairs_on_one_net_are_left_out_and_ports_reach_the_top_nets():
 
 
 def test_edges_out_of_order_fail():
-    assert soa.pwl(0, [(1, 1), (2, 0)]).startswith("pwl(0n {vdd*0}")
+    assert soa.pwl(0, [(1, 1), (2, 0)], 0.1).startswith("pwl(0n {vdd*0}")
     with pytest.raises(soa.SoaError):
-        soa.pwl(0, [(2, 1), (1, 0)])
+        soa.pwl(0, [(2, 1), (1, 0)], 0.1)
     with pytest.raises(soa.SoaError):
-        soa.pwl(0, [(1, 0)])
+        soa.pwl(0, [(1, 0)], 0.1)
+    with pytest.raises(soa.SoaError):
+        soa.pwl(0, [(1, 1), (1.1, 0)], 0.1 + 1e-9)
+
+
+def test_the_fast_drive_puts_10_ps_ramps_on_the_pins(tmp_path):
+    """10 ps from 20 to 80% is 16.7 ps from 0 to 100%, with no buffer in the deck; the buffered drive has one per input."""
+    assert soa.FAST.ramp_ns == pytest.approx(0.01 / 0.6)
+    found = soa.devices(NETLIST, "cell")
+    plan = soa.Plan("cell", "kick_v", {"A": 0}, {"A": [(1, 1)]}, 2)
+    fast, _ = soa.deck(plan, soa.FAST, "h", "n", tmp_path / "buf", ["A", "Q", "VDD", "VSS"], found)
+    assert "va a 0 pwl(0n {vdd*0} 0.991667n {vdd*0} 1.00833n {vdd*1})" in fast
+    assert soa.DRIVER not in fast and ".tran 2p 2n 0 2p" in fast
+    buffered, _ = soa.deck(plan, soa.BUFFERED, "h", "n", tmp_path / "buf", ["A", "Q", "VDD", "VSS"], found)
+    assert f"xdrive_a a a_in vdd 0 {soa.DRIVER}" in buffered and "0.916667n {vdd*0} 1.08333n {vdd*1}" in buffered
 
 
 def test_a_missing_or_garbled_figure_fails(tmp_path):
@@ -72,15 +86,16 @@ def test_a_missing_or_garbled_figure_fails(tmp_path):
         spice.read(f"s0_01 = 1.0\ns0_02 = nan\n{spice.DONE}\n", wanted)
 
 
-def test_a_kicked_drain_reads_as_a_hand_calculation(tmp_path, capsys):
-    """A steps by VDD through the kit's buffer into 10 fF of coupling, against 10 fF inside and the bench's 10 fF load,
-    so Q jumps by VDD / 3 and the off NMOS sees that from drain to gate, source and bulk."""
+@pytest.mark.parametrize("drive", [soa.BUFFERED, soa.FAST], ids=["buffered", "fast"])
+def test_a_kicked_drain_reads_as_a_hand_calculation(tmp_path, capsys, drive):
+    """A steps by VDD, through the kit's buffer or as an ideal ramp, into 10 fF of coupling, against 10 fF inside and
+    the bench's 10 fF load, so Q jumps by VDD / 3 and the off NMOS sees that from drain to gate, source and bulk."""
     corner = corners.corner("tt")
     header = tmp_path / "header.spice"
     header.write_text(spice.header(corner))
     plan = soa.Plan("soa_kick", "kick_v", {"A": 0}, {"A": [(1, 1), (3, 0)]}, 5)
-    soa.judge(plan, tmp_path, header, CASES / "soa_kick.spice")
+    soa.judge(plan, drive, tmp_path, header, CASES / "soa_kick.spice")
     said = capsys.readouterr().out
-    volts = float(said.split("kick_v = ")[1].split()[0])
+    volts = float(said.split(f"kick_v{drive.suffix} = ")[1].split()[0])
     assert volts == pytest.approx(corner.vdd / 3, rel=0.08)
     assert "drain Q" in said

@@ -14,14 +14,16 @@ XNA nm A VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XNC Y CK nm VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 .ends sfg_dlhq_1_cinvs
 
-* cg-inv2: clocked inverter that drives only in hold (EN high, ENB low, the devices at the rails) and once the late
-* clock has closed (CK high, CKB low, the devices next to Y), so that it never fights TG3 after GATE rises
+* cg-inv2: clocked inverter that drives only in hold (EN high, ENB low) and once the late clock has closed (CK high,
+* CKB low, the devices next to Y), so that it never fights TG3 after GATE rises. The hold devices stand between A's
+* devices and the late devices, so that the edges that close TG3 (EN rising, ENB falling) move the node next to each
+* late device the same way as they move Y
 .subckt sfg_dlhq_1_cinvh A Y EN ENB CK CKB VDD VSS
-XPE pm1 ENB VDD VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
-XPA pm2 A pm1 VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
+XPA pm1 A VDD VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
+XPE pm2 ENB pm1 VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
 XPC Y CKB pm2 VDD sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
-XNE nm1 EN VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-XNA nm2 A nm1 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XNA nm1 A VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XNE nm2 EN nm1 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 XNC Y CK nm2 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 .ends sfg_dlhq_1_cinvh
 

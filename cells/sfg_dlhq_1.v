@@ -17,15 +17,15 @@ module sfg_dlhq_1 (Q, D, GATE);
 
   specify
     // cell_rise and cell_fall at input slew 0.1 ns and load 0.01 pF; limits at 0.1 ns on every pin
-    specparam rise_D_Q = 0.220118;
-    specparam fall_D_Q = 0.223902;
-    specparam rise_GATE_Q = 0.2128;
-    specparam fall_GATE_Q = 0.305237;
-    specparam setup_posedge_D = 0.4354;
+    specparam rise_D_Q = 0.220125;
+    specparam fall_D_Q = 0.223895;
+    specparam rise_GATE_Q = 0.213888;
+    specparam fall_GATE_Q = 0.289632;
+    specparam setup_posedge_D = 0.439533;
     specparam setup_negedge_D = 0.355933;
-    specparam hold_posedge_D = -0.0915;
+    specparam hold_posedge_D = -0.0526667;
     specparam hold_negedge_D = -0.0879;
-    specparam width_posedge_GATE = 0.4204;
+    specparam width_posedge_GATE = 0.422367;
     (D => Q) = (rise_D_Q, fall_D_Q);
     (posedge GATE => (Q : D)) = (rise_GATE_Q, fall_GATE_Q);
     $setuphold(negedge GATE, posedge D, setup_posedge_D, hold_posedge_D, notifier);

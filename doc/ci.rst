@@ -173,11 +173,13 @@ CI; the items stand on the pending list.
 Device voltages
 ---------------
 
-The device-voltage bench (``doc/devices.rst``) runs both cells at both corners in one signoff
-bench: 78.8 s of processor time and 41 s of wall time for ``signoff sim signoff/sfg.toml soa``
-(the median of three runs on the 8-core development machine on 2026-12-21, nothing else
-running), about 1.3 core-minutes, most of it the flip-flop's 132 ns run. ``make test`` runs it in
-signoff's spec group and again in each fault's clean run of that group.
+The device-voltage bench (``doc/devices.rst``) runs both cells at both corners, each through the
+kit's buffer and with ideal 10 ps edges, in one signoff bench: 478 s of processor time and 246 s
+of wall time for ``signoff sim signoff/sfg.toml soa`` (the median of three runs under
+``farm-bench`` on the 8-core development machine on 2026-12-22, nothing else running), about
+8.0 core-minutes. The flip-flop's 132 ns runs take most of it: about 146 s each with 10 ps edges
+and a 2 ps step, and 35 s through the buffer; the latch's 84 ns runs take 31 and 8 s (one
+run's notes).
 
 With its late clocks' capacitors and the rule that keeps qb, qs and n3b from the clock nets,
 the flip-flop's row takes 140 rounds of the router instead of 76, and building its GDS still about

@@ -838,3 +838,9 @@ Found after layout
      - serious
      - Long NMOS always on, capacitor; qb, qs, n3b routed apart.
      - dlhq_device_v, dfrbq_device_v
+   * - 46
+     - With 10 ps input edges, the GATE fall kicked qs below VSS while cg-inv2's node beside its
+       late PMOS floated above VDD: 1.617 V across that PMOS at tt.
+     - serious
+     - cg-inv2's hold devices moved between its qb and late devices.
+     - dlhq_device_v_fast

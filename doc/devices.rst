@@ -15,8 +15,9 @@ The bench runs the netlist that ``signoff extract`` writes, and each cell twice:
   ramp of 100 ps (20 to 80%), and ngspice steps at most 10 ps;
 - for the rows ending in ``_fast``, every input is an ideal ramp of 10 ps (20 to 80%) on the
   pin, the smallest input transition of the cells' Liberty tables, and ngspice steps at most
-  2 ps. On the old latch below, steps of 0.25, 1 and 5 ps gave 1.6170, 1.6172 and 1.6182 V
-  against 1.6173 V at 2 ps (tt, 2026-12-21).
+  2 ps. Steps of 0.25, 1 and 5 ps gave the latch's figure within 1 mV of the 2 ps step's
+  (1.6170, 1.6172 and 1.6182 V against 1.6173 V at tt, 2026-12-21, on the layout that the
+  present cg-inv2 replaced).
 
 Q carries 10 fF. For each device the bench takes the largest absolute difference over the run
 between each pair of its drain, gate, source and bulk, and the figure is the largest of these.
@@ -46,8 +47,7 @@ ramp, against 0.400 V.
 Figures
 -------
 
-From ``python -m study.soa --netlist`` on the extracted latch and ``signoff run`` on the flip-flop, at
-tt and ss, 2026-12-21:
+From ``signoff sim signoff/sfg.toml soa`` on 2026-12-22:
 
 .. list-table::
    :header-rows: 1
@@ -60,29 +60,37 @@ tt and ss, 2026-12-21:
      - ss, 10 ps
      - Worst device
    * - sfg_dlhq_1
-     - 1.560 V
-     - 1.414 V
-     - 1.617 V
-     - 1.471 V
-     - with 10 ps edges, cg-inv2's PMOS on g3a, from its inner node to qs
+     - 1.559 V
+     - 1.419 V
+     - 1.556 V
+     - 1.416 V
+     - C3's NMOS on n3b, from qb to its gate, under both drives
    * - sfg_dfrbq_1
      - 1.538 V
      - 1.376 V
      - 1.592 V
      - 1.447 V
-     - with 10 ps edges at tt, master CE_C's PMOS, from m_n2 to its bulk; at ss, the PMOS of
+     - buffered, the slave keeper's long PMOS, from s_n3b to its inner node; with 10 ps edges
+       at tt, master CE_C's PMOS on m_n1b, from m_n2 to its bulk, and at ss the PMOS on CLK of
        se's inverter, from VDD to se
 
-The latch misses dlhq_device_v_fast at tt. In cg-inv2 (VDD, the PMOS on GATE, the PMOS on qb,
-the PMOS on g3a, qs) the node between the PMOS on qb and the PMOS on g3a has no path to either
-rail while qb and g3a are high, and the gate edges next to it lift it above VDD. From the GATE
-fall until the late clock closes cg-inv2, qs holds a 0 by charge alone, and the GATE edge that
-closes TG3 pulls it below VSS. A faster GATE edge pulls it further, and with 10 ps edges the two
-put 1.617 V across the PMOS on g3a.
+So every device of both cells stays within the kit's 1.6 V at tt and ss, whether the inputs come
+through sg13g2_buf_1 from 100 ps ramps or as ideal 10 ps ramps on the pins. The margin is 41 mV
+in the latch and 8 mV in the flip-flop with 10 ps edges at tt, and the fast corner (1.32 V) is
+not run.
+
+In cg-inv2 each stack runs from its rail through the device on qb, the hold device (the PMOS on
+GATE, the NMOS on g3b) and the late device (the PMOS on g3a, the NMOS on g3ab) to qs. From the
+GATE fall until the late clock closes cg-inv2, qs holds its level by charge alone, and the edges
+that close TG3 kick it: the GATE fall pulls it down and the g3b rise pushes it up. The node
+between the hold device and the late device is moved by the same edge the same way, so the late
+device does not see the sum of a kicked qs and an inner node that floats at the other rail. The
+largest voltage across cg-inv2's late PMOS is 1.541 V with 10 ps edges at tt.
 
 Each late clock's slow node (g3d, mg3d, sg3d) falls through a short NMOS on the early clock in
 series with a long NMOS whose gate is on VDD, against an NMOS capacitor, so no long gate switches
 next to it. In the flip-flop the router keeps qb and qs of each latch from every clock net and
 n3b from cb3 (``doc/flipflop.rst``). The keepers' long devices still switch with the late clock,
-and a long PMOS that turns off lifts its inner node above VDD while the stack is open; that is
-listed as a weakness, and the fast corner (1.32 V) is not run.
+and a long PMOS that turns off lifts its inner node above VDD while the stack is open: 1.535 V
+in the latch and 1.538 V in the flip-flop at tt through the buffer. These margins are listed as
+weaknesses in ``signoff/pending``.

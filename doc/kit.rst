@@ -48,8 +48,9 @@ Results: second version
 -----------------------
 
 The figures below come from ``make`` and ``signoff sim signoff/sfg.toml kit --corner tt`` and
-``--corner ss`` on 2026-12-21, on the second version of sfg_dlhq_1 with its late clock's long
-NMOS always on (76 devices). The first version's figures follow in the next section for comparison.
+``--corner ss`` on 2026-12-22, on the second version of sfg_dlhq_1 with its late clock's long
+NMOS always on and cg-inv2's hold devices between its qb and late devices (76 devices). The first
+version's figures follow in the next section for comparison.
 
 char/'s setup and pulse-width searches watch Q 6 ns after the last edge. With the 3.5 ns that they
 watched before, the ss setup came to 763.4 ps and the ss pulse to 753.8 ps: with D rising 680 ps
@@ -71,7 +72,7 @@ did not change.
      - ss ratio
      - Row
    * - worst setup time (ps)
-     - 567.7
+     - 567.9
      - 174.4
      - 3.26
      - 824.2
@@ -79,52 +80,52 @@ did not change.
      - 3.33
      - at most 3.0
    * - least GATE pulse (ps)
-     - 523.7
+     - 525.7
      - 331.3
-     - 1.58
-     - 764.1
+     - 1.59
+     - 767.3
      - 361.2
      - 2.12
      - at most 3.0
    * - D capacitance (fF)
-     - 16.30
+     - 16.45
      - 2.68
      -
-     - 16.06
+     - 16.22
      - 2.60
      -
      -
    * - GATE capacitance (fF)
-     - 32.23
+     - 32.26
      - 2.91
-     - 11.09
-     - 31.96
+     - 11.10
+     - 31.91
      - 2.80
-     - 11.40
+     - 11.38
      - at most 3.0 (larger pin)
    * - GATE to Q, Q rising (ps)
-     - 212.8
+     - 213.9
      - 220.9
      -
-     - 334.8
+     - 336.7
      - 333.7
      -
      -
    * - GATE to Q, Q falling (ps)
-     - 305.2
+     - 289.6
      - 231.3
      -
-     - 477.5
+     - 454.2
      - 352.5
      -
      -
    * - GATE to Q, slower (ps)
-     - 305.2
+     - 289.6
      - 231.3
-     - 1.32
-     - 477.5
+     - 1.25
+     - 454.2
      - 352.5
-     - 1.35
+     - 1.29
      - at most 1.5
    * - D to Q, Q rising (ps)
      - 220.1
@@ -151,44 +152,44 @@ did not change.
      - 0.96
      - at most 1.2
    * - energy per GATE cycle (fJ)
-     - 307.4
+     - 311.3
      - 37.2
-     - 8.25
-     - 248.4
+     - 8.36
+     - 251.6
      - 30.2
-     - 8.23
+     - 8.33
      -
    * - leakage, D = 0, Q = 0 (nW)
-     - 1.400
+     - 1.385
      - 0.321
-     - 4.36
-     - 2.818
+     - 4.32
+     - 2.816
      - 1.628
      - 1.73
      -
    * - leakage, D = 0, Q = 1 (nW)
-     - 1.704
+     - 1.691
      - 0.304
-     - 5.59
-     - 3.969
+     - 5.55
+     - 4.088
      - 1.370
-     - 2.90
+     - 2.98
      -
    * - leakage, D = 1, Q = 0 (nW)
-     - 1.643
+     - 1.629
      - 0.383
-     - 4.29
-     - 4.751
+     - 4.25
+     - 4.748
      - 2.103
      - 2.26
      -
    * - leakage, D = 1, Q = 1 (nW)
-     - 1.643
+     - 1.630
      - 0.315
-     - 5.21
-     - 4.033
+     - 5.17
+     - 4.152
      - 1.544
-     - 2.61
+     - 2.69
      -
    * - area (um2)
      - 246.8
@@ -206,12 +207,12 @@ almost 4; both stay in ``signoff/pending`` with these figures, as does the area 
 Against the first version, the setup time fell from 7.1 to 3.3 times the kit's at tt and from 7.4
 to 3.3 at ss, and the least GATE pulse from 3.7 to 1.6 and from 5.2 to 2.1: the late clock is one
 slow stage and two inverters instead of a chain of series stacks, and the keeper no longer fights
-cg-inv1 on a write. GATE to Q went from 1.48 and 1.56 to 1.32 and 1.35, because cg-inv2 is now
+cg-inv1 on a write. GATE to Q went from 1.48 and 1.56 to 1.25 and 1.29, because cg-inv2 is now
 off from the moment GATE rises. With cg-inv2 on the late clock alone, it fought TG3 until the late
 clock rose, 0.5 to 0.9 ns after GATE at tt, and GATE to Q was 2.8 times the kit's at tt and 3.8 at
 ss (the same bench on that layout, 2026-12-20).
 
-The GATE capacitance rose from 25.4 to 32.2 fF at tt. GATE now also drives the inverter that
+The GATE capacitance rose from 25.4 to 32.3 fF at tt. GATE now also drives the inverter that
 starts the late clock and a device of cg-inv2, and its Metal2 spine runs from the late clock at
 the left end to CE_B and CE_C at the right end of a cell 48.96 um wide. The width is the first
 version's: the 76 devices are drawn at the row compiler's slot pitch with five tie bars, so the

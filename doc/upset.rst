@@ -156,10 +156,11 @@ apart. Its closest pairs (<n1, n3b>, <n2, n3>, <n1, n3>) are pairs that the latc
 Second version of sfg_dlhq_1
 ----------------------------
 
-The figures below come from ``signoff sim signoff/sfg.toml upset`` on 2026-12-21 and ``signoff sim
+The figures below come from ``signoff sim signoff/sfg.toml upset`` on 2026-12-22 and ``signoff sim
 signoff/sfg.toml spacing`` on 2026-12-20, on the second version of the layout (with the keeper as
 an inverting C-element of n3 and qb, the bridged capture and the late clock through g3d, whose
-long NMOS is always on since 2026-12-21). The table gives the highest charge in fC that held, or
+long NMOS is always on since 2026-12-21, and cg-inv2's hold devices between its qb and late
+devices since 2026-12-22). The table gives the highest charge in fC that held, or
 100 fC where 100 fC did not upset the latch.
 
 ==========================  =========  =========  ==========================================
@@ -168,10 +169,11 @@ Figure                      tt         ss         Set by
 ``dlhq_snu_qcrit_fc``       100 fC     100 fC     none up to 100 fC, on all 43 nets
 ``dlhq_qs_qcrit_fc``        100 fC     100 fC     none up to 100 fC
 ``dlhq_dnu_qcrit_fc``       100 fC     100 fC     none up to 100 fC, on all ten pairs
-``dlhq_n3b_qb_qcrit_fc``    16 fC      13 fC      <n3b, qb>, both stored values
-``dlhq_n1_n2_safe_us``      19.69 us   6.37 us    storing 1; storing 0, Q was right for the
+``dlhq_n3b_qb_qcrit_fc``    16 fC      13 fC      <n3b, qb>, both stored values at tt and
+                                                  storing 1 at ss (14 fC storing 0)
+``dlhq_n1_n2_safe_us``      19.67 us   6.41 us    storing 1; storing 0, Q was right for the
                                                   20 us watched at tt and turned after
-                                                  10.14 us at ss (the stretch row asks 1 us)
+                                                  9.93 us at ss (the stretch row asks 1 us)
 ``kit_dlhq_qcrit_fc``       6 fC       5 fC       qint storing 1
 ``dlhq_window_qcrit_fc``    33 fC      30 fC      n1 0.6 ns after the GATE fall, storing 0
 ==========================  =========  =========  ==========================================

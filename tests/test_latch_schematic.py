@@ -173,10 +173,15 @@ def test_the_late_clock_comes_from_the_gate_pin_through_a_slow_stage(devices):
     assert not [device for device in devices if device[3] == "g3b" and device[1] == "sg13_lv_nmos" and "g3d" in device[2:5]]
 
 
-def test_cg_inv2_is_off_while_gate_is_high(devices):
-    """Its hold devices sit at the rails: the NMOS on g3b and the PMOS on GATE, both off while GATE is high."""
-    rails = [device for device in devices if device[0].startswith("xcginv2.") and {device[2], device[4]} & {"VDD", "VSS"}]
-    assert sorted((device[1], device[3]) for device in rails) == [("sg13_lv_nmos", "g3b"), ("sg13_lv_pmos", "GATE")]
+def test_cg_inv2_is_off_while_gate_is_high_and_its_hold_devices_stand_inside(devices):
+    """On each side the stack runs rail, qb, the hold device (NMOS on g3b, PMOS on GATE, both off while GATE is high),
+    the late device, qs: the node next to each late device lies between it and a hold device."""
+    own = [device for device in devices if device[0].startswith("xcginv2.")]
+    for model, rail, hold, late in (("sg13_lv_nmos", "VSS", "g3b", "g3ab"), ("sg13_lv_pmos", "VDD", "GATE", "g3a")):
+        side = {device[3]: {device[2], device[4]} for device in own if device[1] == model}
+        assert set(side) == {"qb", hold, late}
+        assert rail in side["qb"] and "qs" in side[late]
+        assert side["qb"] & side[hold] - {rail} and side[hold] & side[late] - {"qs"}
 
 
 @pytest.mark.parametrize("value", [0, 1])

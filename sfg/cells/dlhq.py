@@ -80,10 +80,19 @@ def ce_held(a, b, y, enable, enable_b, inner, bridge=None):
     return slots
 
 
-def held_inverter(a, y, hold, late, inner):
-    """cg-inv2: an inverter of a into y behind two series devices on each side, on in hold (hold = (g3b, GATE), at the
-    rails) and once the late clock has closed (late = (g3ab, g3a), next to y). As in ce_held, the hold devices stand
-    in slots of their own, so that the GATE bar spans the band and reaches GATE's own track."""
+def held_inverter(a, y, hold, late, inner, hold_inside=False):
+    """cg-inv2: an inverter of a into y behind two series devices on each side, on in hold (hold = (g3b, GATE)) and
+    once the late clock has closed (late = (g3ab, g3a), next to y). As in ce_held, the hold devices stand in slots of
+    their own, so that the GATE bar spans the band and reaches GATE's own track.
+
+    The hold devices stand at the rails, or with hold_inside between a's devices and the late devices. Then the edges
+    that close TG3 (GATE falling, g3b rising) move the node next to each late device the same way as they move y,
+    which floats until the late clock closes. The GATE slot comes first, so that the inner net joined around it is
+    nm1, between a's NMOS and the hold NMOS, and not a node next to a late device."""
+    if hold_inside:
+        nm1, pm2 = inner + "_nm1", inner + "_pm2"
+        return [contact("VSS", "VDD"), gate(a, a, *MAIN), contact(nm1, THROUGH), gate(None, hold[1], 0, MAIN[1]),
+                contact(nm1, pm2), gate(hold[0], None, MAIN[0], 0), contact(THROUGH, pm2), gate(*late, *MAIN), contact(y, y)]
     clocked = inner + "_nm1"
     return [contact("VSS", None), gate(hold[0], None, MAIN[0], 0), contact(clocked, "VDD"), gate(None, hold[1], 0, MAIN[1]),
             contact(clocked, THROUGH), gate(a, a, *MAIN), gate(*late, *MAIN), contact(y, y)]
@@ -136,7 +145,8 @@ def slots(wn_out, wp_out, l_keeper, l_delay):
     clock = late_clock("GATE", "g3b", "g3e", "g3d", nets.late, nets.late_b, l_delay)
     output = [contact("VSS", "VDD"), gate(nets.qs, nets.qs, wn_out, wp_out), contact("Q", "Q", pin="top")]
     front3 = joined(front("D", "GATE", "g3b", "di3", nets.qs, input_size=INPUT_3),
-                    flipped(held_inverter(nets.qb, nets.qs, ("g3b", "GATE"), (nets.late_b, nets.late), nets.inner("xcginv2"))))
+                    flipped(held_inverter(nets.qb, nets.qs, ("g3b", "GATE"), (nets.late_b, nets.late), nets.inner("xcginv2"),
+                                          hold_inside=True)))
     qb_cluster = c_element((nets.n1, nets.n2, nets.n3b), nets.qb, *SMALL)
     resilient = joined(
         ce_held(nets.n1b, nets.n3, nets.n2, "g2b", "GATE", "xcec"),

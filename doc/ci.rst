@@ -193,3 +193,10 @@ HOME and under ``/usr/bin/time``, took 1346 s of wall time and 72.4 core-minutes
 82 s system) on the 8-core development machine on 2026-12-21, while other runs shared it; it
 printed 340 s for ``make`` and 1007 s for ``make test``. Against the 121.8 core-minutes of the
 run above it is low, and the reason was not looked into; the machine and its load differ.
+
+A whole ``.ci/run`` on a clean clone of the commit that moved cg-inv2's hold devices (ae4f2af),
+with the device-voltage bench's 10 ps runs, with an empty HOME and under ``/usr/bin/time``, took
+1190 s of wall time and 67.4 core-minutes (3972 s user, 73 s system) on the 8-core development
+machine on 2026-12-22, with nothing else running; it printed 344 s for ``make`` and 846 s for
+``make test``. In that run each fault's folder under ``build/signoff`` holds only the bench of
+the row that the fault must fail (upset, retention), so the device-voltage bench ran once.

@@ -48,8 +48,8 @@ First review
        strikes master <n1, qs> 200 to 500 ps before the falling edge at 50 and 100 fC on the
        schematic at tt and ss, and Q stays right (pytest, 2026-12-21), and signoff's lvs holds the
        layout to that schematic (``signoff run`` on a clean clone, 2026-12-21). No extracted
-       netlist is struck yet, and CLK to Q on the extracted cell is 1.75 (tt) and 1.88 (ss) times
-       sg13g2_dfrbp_1's (``doc/kit.rst``), so pending rows ``sfg:spec:dfrbq_snu`` and
+       netlist is struck yet, and the extracted cell misses the CLK to Q rows against
+       sg13g2_dfrbp_1 (``doc/kit.rst``), so pending rows ``sfg:spec:dfrbq_snu`` and
        ``sfg:spec:dfrbq_cq_match`` stand
    * - 3
      - One enable or scan mux ahead of the master rejoins the copies, and one select net that

@@ -44,7 +44,8 @@ load on filter 1, so the branch rules below still hold. The slave then holds D's
 inverters. A rising qs comes later than a falling one, since slave TG3's PMOS waits for cb3 and
 se and slave cg-inv2's hold NMOS fights it until se falls, so the first inverter (qo) is skewed
 to a 0.80 um NMOS and a 0.38 um PMOS and Q's NMOS is 0.74 um against its 1.52 um PMOS, which
-brings CLK to Q rise and fall together (findings 25 and 33).
+brings CLK to Q rise and fall together on the schematic (findings 25 and 33); for the extracted
+cell, see sfg:spec:dfrbq_cq_match in ``signoff/pending``.
 
 Each latch has its own late clock, built as in sfg_dlhq_1. The master's (mg3a, mg3ab) is high
 while CLK is low and for a window after CLK rises; its slow stage pulls up through a PMOS on c3

@@ -443,24 +443,13 @@ so a swapped edge fails too.
 The flip-flop against sg13g2_dfrbp_1
 ------------------------------------
 
-sfg_dfrbq_1 has no Liberty yet (``doc/ci.rst``), so the kit bench does not compare it, and the
-rows dfrbq_cq_vs_kit and dfrbq_energy_vs_kit have no figure from it. For the record, both
-flip-flops were extracted by ``signoff extract`` and driven by one ngspice run per edge at tt and
-ss on 2026-12-21: D set 4 ns before a rising CLK edge of 100 ps slew (20% to 80%), 10 fF on Q,
-RESET_B high, and CLK to Q taken between the 50% points. The script of these runs was not kept;
-the kit bench will replace them once sfg_dfrbq_1 is characterised.
-
-==========================  ===============  ===============  =======
-CLK to Q, rise and fall     sfg_dfrbq_1      sg13g2_dfrbp_1   ratio
-==========================  ===============  ===============  =======
-tt (ps)                     390.7 and 330.7  222.7 and 216.7  1.75
-ss (ps)                     626.7 and 528.7  332.7 and 330.7  1.88
-==========================  ===============  ===============  =======
-
-The ratio takes the slower edge of each cell, as the row does, and misses the stretch row's 1.0.
-On the schematic, with 50 ps CLK ramps, the flip-flop gave 218.3 and 211.2 ps at tt, so its
-wiring adds more than half as much again; the rising edge, which waits for cb3 and se, gains the
-most, and the two edges are 17% apart after extraction against 3% on the schematic. The
-flip-flop is 633.83 um2, 12.0 times sg13g2_dfrbp_1's 52.62 um2 (the goal is 6.0). The kit cell
-was also characterised by ``char.run`` at tt from its extracted netlist, in 16.1 core-minutes of
-ngspice on two workers; its CLK and D capacitances there are 3.3 and 1.8 fF.
+sfg_dfrbq_1 has no Liberty yet (``doc/ci.rst``), so the kit bench does not compare it, and no row
+that compares the two flip-flops has a figure from it. The built flip-flop misses the CLK to Q
+rows against sg13g2_dfrbp_1 (dfrbq_cq_vs_kit, dfrbq_cq_vs_kit_max) and the match of its own rise
+and fall (dfrbq_cq_match) after extraction, by more than the layout before its late-clock and
+routing repair did. It also misses the setup, pin capacitance and clock energy rows by far:
+CLK drives 23 gates in its extracted netlist, and its wiring alone carries 77.6 fF
+(``signoff extract``, 2026-12-22). The flip-flop is 638.67 um2, 12.1 times sg13g2_dfrbp_1's
+52.62 um2 (the goal is 6.0). The kit cell was characterised by ``char.run`` at tt from its
+extracted netlist, in 16.1 core-minutes of ngspice on two workers; its CLK and D capacitances
+there are 3.3 and 1.8 fF.

@@ -200,3 +200,10 @@ with the device-voltage bench's 10 ps runs, with an empty HOME and under ``/usr/
 machine on 2026-12-22, with nothing else running; it printed 344 s for ``make`` and 846 s for
 ``make test``. In that run each fault's folder under ``build/signoff`` holds only the bench of
 the row that the fault must fail (upset, retention), so the device-voltage bench ran once.
+
+The same ``.ci/run`` on a clean clone of 247920f, pinned to two cores of that machine with
+``taskset -c 0,1`` (so ``nproc`` gave 2 and every step ran two workers), with an empty HOME and
+under ``/usr/bin/time``, took 2258 s of wall time (37.6 minutes) and 66.5 core-minutes (3924 s
+user, 67 s system) on 2026-12-22, with nothing else running; it printed 622 s for ``make`` and
+1636 s for ``make test``, and exited 0 with SIGNOFF OPEN. That is within the 60 minutes and 100
+core-minutes that two cores give; a 2-core machine of the project's kind was not tried.

@@ -75,9 +75,9 @@ From ``signoff sim signoff/sfg.toml soa`` on 2026-12-22:
        se's inverter, from VDD to se
 
 So every device of both cells stays within the kit's 1.6 V at tt and ss, whether the inputs come
-through sg13g2_buf_1 from 100 ps ramps or as ideal 10 ps ramps on the pins. The margin is 41 mV
-in the latch and 8 mV in the flip-flop with 10 ps edges at tt, and the fast corner (1.32 V) is
-not run.
+through sg13g2_buf_1 from 100 ps ramps or as ideal 10 ps ramps on the pins. The least margin is
+41 mV in the latch (through the buffer) and 8 mV in the flip-flop (with 10 ps edges), both at tt,
+and the fast corner (1.32 V) is not run.
 
 In cg-inv2 each stack runs from its rail through the device on qb, the hold device (the PMOS on
 GATE, the NMOS on g3b) and the late device (the PMOS on g3a, the NMOS on g3ab) to qs. From the

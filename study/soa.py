@@ -100,6 +100,11 @@ class Drive:
     step: str
 
     @property
+    def name(self):
+        """The drive's name on the command line."""
+        return self.suffix.strip("_") or "buffered"
+
+    @property
     def ramp_ns(self):
         """0 to 100% of the ramp."""
         return self.slew_ns / (measure.UPPER - measure.LOWER)
@@ -155,6 +160,9 @@ def measures(found, ports):
 
 
 def deck(plan, drive, header, netlist, driver_file, cell_ports, found):
+    """(deck text, {measure name: (device, pair)}); driver_file holds the kit's buffer for a buffered drive, else None."""
+    if drive.buffered != bool(driver_file):
+        raise SoaError(f"the {drive.name} drive {'needs' if drive.buffered else 'takes no'} buffer file")
     inputs = [port for port in cell_ports if port.upper() in {name.upper() for name in plan.edges}]
     missing = sorted({name.upper() for name in plan.edges} - {port.upper() for port in cell_ports})
     if missing or not any(port.upper() == "Q" for port in cell_ports):
@@ -163,7 +171,7 @@ def deck(plan, drive, header, netlist, driver_file, cell_ports, found):
     names, control = measures(found, ports)
     lines = [f"* {plan.cell}: largest voltage across each device's terminals, inputs "
              + (f"through {DRIVER} from {drive.slew_ns * 1e3:g} ps ramps" if drive.buffered else f"ideal {drive.slew_ns * 1e3:g} ps ramps"),
-             f".include {header}", f".include {netlist}", *([f".include {driver_file}"] if drive.buffered else []),
+             f".include {header}", f".include {netlist}", *([f".include {driver_file}"] if driver_file else []),
              "vsupply vdd 0 {vdd}", f"x0 {' '.join(ports[port.upper()] for port in cell_ports)} {plan.cell}",
              f"cload {ports['Q']} 0 {LOAD}"]
     for port in inputs:
@@ -193,8 +201,9 @@ def judge(plan, drive, folder, header, netlist):
     found = devices(text, plan.cell)
     run_folder = pathlib.Path(folder) / f"{plan.cell}{drive.suffix}"
     run_folder.mkdir(parents=True, exist_ok=True)
-    driver_file = run_folder / f"{DRIVER}.spice"
+    driver_file = None
     if drive.buffered:
+        driver_file = run_folder / f"{DRIVER}.spice"
         kit_netlist = spice.kit_folder() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
         driver_file.write_text(driver(kit_netlist.read_text(errors="replace")))
     text, names = deck(plan, drive, header, netlist, driver_file, spice.subcircuit_ports(text, plan.cell), found)
@@ -217,7 +226,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m study.soa",
                                      description="The largest voltage across any two terminals of any device of a cell.")
     parser.add_argument("--cell", action="append", choices=sorted(PLANS), help="a cell to run (repeat it; default all)")
-    parser.add_argument("--drive", action="append", choices=[drive.suffix.strip("_") or "buffered" for drive in DRIVES],
+    parser.add_argument("--drive", action="append", choices=[drive.name for drive in DRIVES],
                         help="a drive to run (repeat it; default both)")
     local.add_options(parser, "soa")
     args = parser.parse_args(argv)
@@ -230,7 +239,7 @@ def main(argv=None):
         except KeyError as error:
             sys.exit(f"soa: the bench needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST ({error})")
     failures = []
-    drives = [drive for drive in DRIVES if not args.drive or (drive.suffix.strip("_") or "buffered") in args.drive]
+    drives = [drive for drive in DRIVES if not args.drive or drive.name in args.drive]
     for cell in args.cell or sorted(PLANS):
         for drive in drives:
             try:

@@ -71,11 +71,13 @@ def test_the_fast_drive_puts_10_ps_ramps_on_the_pins(tmp_path):
     assert soa.FAST.ramp_ns == pytest.approx(0.01 / 0.6)
     found = soa.devices(NETLIST, "cell")
     plan = soa.Plan("cell", "kick_v", {"A": 0}, {"A": [(1, 1)]}, 2)
-    fast, _ = soa.deck(plan, soa.FAST, "h", "n", tmp_path / "buf", ["A", "Q", "VDD", "VSS"], found)
+    fast, _ = soa.deck(plan, soa.FAST, "h", "n", None, ["A", "Q", "VDD", "VSS"], found)
     assert "va a 0 pwl(0n {vdd*0} 0.991667n {vdd*0} 1.00833n {vdd*1})" in fast
     assert soa.DRIVER not in fast and ".tran 2p 2n 0 2p" in fast
     buffered, _ = soa.deck(plan, soa.BUFFERED, "h", "n", tmp_path / "buf", ["A", "Q", "VDD", "VSS"], found)
     assert f"xdrive_a a a_in vdd 0 {soa.DRIVER}" in buffered and "0.916667n {vdd*0} 1.08333n {vdd*1}" in buffered
+    with pytest.raises(soa.SoaError, match="needs"):
+        soa.deck(plan, soa.BUFFERED, "h", "n", None, ["A", "Q", "VDD", "VSS"], found)
 
 
 def test_a_missing_or_garbled_figure_fails(tmp_path):
